@@ -1,0 +1,26 @@
+# zarwatt: `make` runs the main job at typical, `make test` is CI
+CONFIG := signoff/zarwatt.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all transfer test review clean
+
+all: transfer
+
+# four-quadrant transfer on the 11 x 11 grid, the trim search, and the transfer plot
+transfer:
+	$(SIM) linearity --corner tt
+	$(SIM) startup --corner tt --samples 0
+	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
+
+test:
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# design review figures of one loop and the pair, recorded in doc/design_review.rst
+review:
+	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done
+
+clean:
+	rm -rf build

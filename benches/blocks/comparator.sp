@@ -1,0 +1,142 @@
+* comparator: preamp and latch, trip point, gain, decision time, currents, 1.8 V stress
+
+.param dv=0 dstep=0 enstart=1 enrise=1
+
+* supplies, preamp pins on their own for current
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vpa vdda pvdda 0
+vpl vddl pvddl 0
+
+* bias
+ib vdda vbn 10u
+xb vdda 0 vbn vcn vbp vcp zw_bias
+
+* reference through 1 kOhm, sense through the 50 kOhm sense resistor
+* dstep toggles the sense level around dv every clock cycle, 100 ns after clk falls
+vmid mid 0 {vdd/2}
+rmid mid inm 1k
+vsen sen 0 pulse({vdd/2+dv-dstep} {vdd/2+dv+dstep} 1.1u 5n 5n 995n 2u)
+rsen sen inp 50k
+
+* enable at VDDA level
+ven enr 0 pulse({enstart*vdd} {vdd} {enrise} 5n 5n 1 2)
+venb enbr 0 pulse({(1-enstart)*vdd} 0 {enrise} 5n 5n 1 2)
+ren enr en 1k
+renb enbr enb 1k
+
+* 1 MHz comparator clock, low at t = 0 so the latch starts in precharge
+vclk clkr 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
+rclk clkr clk 200
+
+xp pvdda pvddl 0 vbn vcn en enb inp inm outp outm zw_preamp
+xl vddl 0 clk outp outm comp zw_latch
+
+* next stage: SAR flip-flop input and route
+cload comp 0 20f
+
+* The default truncation tolerance lets the latch decide within one step and gets
+* decisions wrong for inputs up to 30 mV; trtol=1 agrees with a 0.05 ns fixed step.
+.option trtol=1
+
+* output latch starts low, since a failed operating point leaves it metastable
+.ic v(xl.q)=0
+
+.control
+set num_threads=1
+
+* trip point: bisection on dv, three decisions a step, the last one read
+set lo = -8e-3
+set hi = 8e-3
+let vcomp = 0
+foreach bound $lo $hi
+  alterparam dv = $bound
+  reset
+  tran 1n 2.9u
+  let vcomp = v(comp)[length(v(comp))-1]
+  let half = v(vddl)[0]/2
+  echo "comp at dv $bound is $&vcomp"
+end
+repeat 14
+  let mid = ($lo + $hi)/2
+  set mv = $&mid
+  alterparam dv = $mv
+  reset
+  tran 1n 2.9u
+  let vcomp = v(comp)[length(v(comp))-1]
+  let half = v(vddl)[0]/2
+  if vcomp > half
+    set hi = $mv
+  else
+    set lo = $mv
+  end
+end
+let trip = ($lo + $hi)/2
+set trip = $&trip
+let trip_mv = trip*1000
+echo "trip_mv = $&trip_mv"
+
+* preamp gain at the trip point
+let dvlow = $trip - 1e-3
+set dvlow = $&dvlow
+alterparam dv = $dvlow
+reset
+op
+let vo1 = v(outp) - v(outm)
+let vi1 = v(inp) - v(inm)
+set vo1 = $&vo1
+set vi1 = $&vi1
+let dvhigh = $trip + 1e-3
+set dvhigh = $&dvhigh
+alterparam dv = $dvhigh
+reset
+op
+let gain = (v(outp) - v(outm) - $vo1)/(v(inp) - v(inm) - $vi1)
+echo "gain = $&gain"
+let outcm = (v(outp) + v(outm))/2
+echo "out_cm_v = $&outcm"
+let cs = v(xp.cs)
+echo "tail_node_v = $&cs"
+
+* sequence: enable low until 4 us, then sense toggling 2 mV around the trip point
+alterparam dv = $trip
+alterparam dstep = 2e-3
+alterparam enstart = 0
+alterparam enrise = 4u
+reset
+tran 0.5n 9u
+let ipre = vpl#branch + vpa#branch
+meas tran off_avg avg ipre from=3u to=4u
+meas tran on_avg avg ipre from=7u to=9u
+let preamp_off_na = off_avg*1e9
+let preamp_ua = on_avg*1e6
+echo "preamp_ua = $&preamp_ua"
+echo "preamp_off_na = $&preamp_off_na"
+
+* decision time at a rising and a falling decision
+let half = v(vddl)[0]/2
+meas tran drise trig v(clk) val=$&half rise=8 targ v(comp) val=$&half rise=1 td=7.4u
+meas tran dfall trig v(clk) val=$&half rise=9 targ v(comp) val=$&half fall=1 td=8.4u
+let decide_ns = 1e9*((drise + dfall + abs(drise - dfall))/2)
+echo "decide_ns = $&decide_ns"
+
+* preamp settling to 1 % after the 4 mV step at 7.1 us
+let vod = v(outp) - v(outm)
+meas tran vod0 find vod at=7.1u
+meas tran vod1 find vod at=7.49u
+let v99 = vod1 - 0.01*(vod1 - vod0)
+meas tran t99 when vod=$&v99 rise=last from=7.1u to=7.49u
+let settle_ns = (t99 - 7.1u)*1e9
+echo "settle_ns = $&settle_ns"
+
+* bound on 1.8 V device stress: widest spread among the nets of the latch
+let hi = v(vddl)
+let lo = 0*v(vddl)
+foreach net clk outp outm comp xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.q xl.qb xl.sm xl.rm
+  let hi = (hi + v($net) + abs(hi - v($net)))/2
+  let lo = (lo + v($net) - abs(lo - v($net)))/2
+end
+let max_v18_v = vecmax(hi - lo)
+echo "max_v18_v = $&max_v18_v"
+.endc
+.end

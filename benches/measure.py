@@ -1,0 +1,401 @@
+"""Figures of the zarwatt benches, from the tables that each deck writes into $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+IB = 10e-6
+FS = 10e-6
+GRID_TOLERANCE = 1e-9
+IDEAL_STEP = 2e-6
+NOISE_BAND = (1e3, 1e6)
+HEADROOM_REFERENCE = 0.4
+HEADROOM_TOLERANCE = 0.01 * FS
+SMALLEST_STEP = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Input files
+
+def read_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = path.read_text().splitlines()
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path.name}: empty")
+    return lines
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def load(path, columns=()):
+    """Table written by wrdata with wr_singlescale and wr_vecnames set.
+
+    The first line holds the vector names and every further line one point, each
+    row with one number a name. A name may repeat only with the same values (the
+    scale under 'wrdata all'). Returns name -> array and refuses anything else.
+    """
+    name = Path(path).name
+    lines = read_lines(path)
+    header = lines[0].split()
+    if any(is_number(word) for word in header):
+        raise MeasureError(f"{name}: no header of vector names (set wr_vecnames)")
+    if len(lines) < 2:
+        raise MeasureError(f"{name}: no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{name}:{number}: {len(words)} columns, header has {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{name}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{name}:{number}: nan or inf: {line.strip()}")
+        rows.append(row)
+    data = np.array(rows).T
+
+    table = {}
+    for column, vector in zip(header, data):
+        if column in table and not np.array_equal(table[column], vector):
+            raise MeasureError(f"{name}: column {column} repeated with other values")
+        table[column] = vector
+    missing = [column for column in columns if column not in table]
+    if missing:
+        raise MeasureError(f"{name}: missing column {' '.join(missing)}")
+    return table
+
+
+def load_values(path, names):
+    """Scalars that a deck echoes into a file, one 'name = number' a line."""
+    file_name = Path(path).name
+    values = {}
+    for number, line in enumerate(read_lines(path), 1):
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name or name in values or not is_number(text):
+            raise MeasureError(f"{file_name}:{number}: not 'name = number': {line.strip()}")
+        values[name] = float(text)
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{file_name}:{number}: nan or inf: {line.strip()}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{file_name}: missing {' '.join(missing)}")
+    return values
+
+
+def increasing(vector, name):
+    if vector.size < 2 or np.any(np.diff(vector) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return vector
+
+
+def time_mean(time, value, start, stop):
+    """Time average of value over [start, stop], ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the record")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(window, time, value), window) / (stop - start)
+
+
+# Figures
+
+def transfer(folder):
+    """transfer.txt: columns ix, iy and iout (A), one row a DC point.
+
+    error_pct is the worst |iout - ix*iy/IB| over the four full-scale points, in %
+    of FS. A full-scale point has |ix| = |iy| = FS within 1 nA, and each of the
+    four sign pairs must appear exactly once. Other rows are ignored.
+    """
+    table = load(folder / "transfer.txt", ("ix", "iy", "iout"))
+    ix, iy, iout = table["ix"], table["iy"], table["iout"]
+
+    corner = (np.abs(np.abs(ix) - FS) <= GRID_TOLERANCE) & (np.abs(np.abs(iy) - FS) <= GRID_TOLERANCE)
+    signs = sorted(zip(np.sign(ix[corner]).tolist(), np.sign(iy[corner]).tolist()))
+    if signs != [(-1, -1), (-1, 1), (1, -1), (1, 1)]:
+        raise MeasureError(f"transfer.txt: full-scale sign pairs {signs}, need each of the four once")
+
+    error = np.abs(iout - ix * iy / IB)[corner]
+    return {"error_pct": error.max() / FS * 100}
+
+
+def linearity(folder):
+    """linearity.txt: columns ix, iy and iout (A), a full grid of DC points.
+
+    Both ix and iy must span -FS to +FS, with every pair of their levels once.
+    gain_k is the least-squares k of iout = k*ix*iy/IB through the origin, and
+    nonlinearity_pct the largest |iout - k*ix*iy/IB| in % of k*FS.
+    """
+    table = load(folder / "linearity.txt", ("ix", "iy", "iout"))
+    ix, iy, iout = table["ix"], table["iy"], table["iout"]
+
+    levels_x = np.round(ix / GRID_TOLERANCE).astype(np.int64)
+    levels_y = np.round(iy / GRID_TOLERANCE).astype(np.int64)
+    full = round(FS / GRID_TOLERANCE)
+    for levels, name in ((levels_x, "ix"), (levels_y, "iy")):
+        if levels.min() != -full or levels.max() != full:
+            raise MeasureError(f"linearity.txt: {name} does not span -10 uA to +10 uA")
+    pairs = set(zip(levels_x, levels_y))
+    if len(pairs) != ix.size or ix.size != np.unique(levels_x).size * np.unique(levels_y).size:
+        raise MeasureError("linearity.txt: points do not form a full grid")
+
+    product = ix * iy / IB
+    k = np.sum(iout * product) / np.sum(product * product)
+    if k <= 0:
+        raise MeasureError(f"linearity.txt: best-fit gain {k:g} is not positive")
+    deviation = np.abs(iout - k * product).max()
+    return {"nonlinearity_pct": deviation / (k * FS) * 100, "gain_k": k}
+
+
+def step(folder):
+    """step.txt: columns time (s) and iout (A). step_values.txt: t_step (s), the Iy edge.
+
+    With T the record length, the level before is the time average of iout over
+    [t_step - 0.2 T, t_step] and the level after over the last 0.2 T. step_ua is
+    after minus before in uA, and step_error_pct its error against +2 uA in %.
+    """
+    table = load(folder / "step.txt", ("time", "iout"))
+    t_step = load_values(folder / "step_values.txt", ("t_step",))["t_step"]
+    time, iout = increasing(table["time"], "step.txt time"), table["iout"]
+
+    window = 0.2 * (time[-1] - time[0])
+    if time[-1] - window < t_step:
+        raise MeasureError("step.txt: the last 20 % of the record starts before t_step")
+    before = time_mean(time, iout, t_step - window, t_step)
+    after = time_mean(time, iout, time[-1] - window, time[-1])
+
+    change = after - before
+    return {"step_error_pct": abs(change - IDEAL_STEP) / IDEAL_STEP * 100, "step_ua": change * 1e6}
+
+
+def ac(folder):
+    """ac.txt: columns frequency (Hz) and mag (output current per unit Iy, linear).
+
+    bandwidth_mhz is the lowest frequency at which mag has fallen to 1/sqrt(2) of
+    its value at the first frequency, interpolated linearly in log frequency and dB.
+    """
+    table = load(folder / "ac.txt", ("frequency", "mag"))
+    frequency, mag = increasing(table["frequency"], "ac.txt frequency"), table["mag"]
+    if np.any(mag <= 0):
+        raise MeasureError("ac.txt: mag must be positive")
+
+    gain_db = 20 * np.log10(mag)
+    target = gain_db[0] - 10 * math.log10(2)
+    below = np.flatnonzero(gain_db <= target)
+    if below.size == 0:
+        raise MeasureError("ac.txt: mag never falls by 3 dB")
+
+    i = below[0]
+    log_f = np.interp(target, gain_db[[i, i - 1]], np.log10(frequency[[i, i - 1]]))
+    return {"bandwidth_mhz": 10**log_f / 1e6}
+
+
+def noise(folder):
+    """noise.txt: wrdata of the noise1 plot, with set sqrnoise, in A^2/Hz.
+
+    Columns: frequency, onoise_spectrum (total) and the contributions, which are
+    every other column except inoise_spectrum. Where both a device's total and its
+    generators are present (onoise_r1 with onoise_r1_thermal, onoise.m.x1 with
+    onoise.m.x1.id), only the generators count. Their signed sum must match
+    onoise_spectrum within 0.1 % of the sum of their magnitudes, so a missing or
+    doubled column fails.
+    noise_na is the square root of the integral over 1 kHz to 1 MHz (trapezoidal,
+    at the given points) of the sum of |contribution|, in nA rms. negative_na is
+    the same over the negative parts alone.
+    """
+    table = load(folder / "noise.txt", ("frequency", "onoise_spectrum"))
+    frequency = increasing(table["frequency"], "noise.txt frequency")
+
+    names = [name for name in table if name not in ("frequency", "inoise_spectrum", "onoise_spectrum")]
+    parents = {name[:i] for name in names for i, char in enumerate(name) if char in "._"}
+    leaves = [name for name in names if name not in parents]
+    if not leaves:
+        raise MeasureError("noise.txt: no contributions")
+    density = np.array([table[name] for name in leaves])
+    if np.any(np.abs(density.sum(axis=0) - table["onoise_spectrum"]) > 1e-3 * np.abs(density).sum(axis=0)):
+        raise MeasureError("noise.txt: contributions do not add up to onoise_spectrum")
+
+    low, high = NOISE_BAND
+    band = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if not band.any() or not np.isclose(frequency[band][0], low) or not np.isclose(frequency[band][-1], high):
+        raise MeasureError("noise.txt: no points at 1 kHz and 1 MHz")
+    in_band = density[:, band]
+    total = np.trapezoid(np.abs(in_band).sum(axis=0), frequency[band])
+    negative = np.trapezoid(np.clip(-in_band, 0, None).sum(axis=0), frequency[band])
+    return {"noise_na": math.sqrt(total) * 1e9, "negative_na": math.sqrt(negative) * 1e9}
+
+
+def settling_shape(time, zeta, wn):
+    """Remaining fraction of a unit step in wn^2/(s^2 + 2 zeta wn s + wn^2), 1 at time 0."""
+    if zeta < 1:
+        wd = wn * math.sqrt(1 - zeta**2)
+        return np.exp(-zeta * wn * time) * (np.cos(wd * time) + zeta * wn * time * np.sinc(wd * time / np.pi))
+
+    # Two real poles, written without overflow and continuous at zeta = 1
+    slow = wn * (zeta - math.sqrt(zeta**2 - 1))
+    spread = 2 * wn * math.sqrt(zeta**2 - 1) * time
+    ratio = np.ones_like(spread)
+    nonzero = spread > 0
+    ratio[nonzero] = -np.expm1(-spread[nonzero]) / spread[nonzero]
+    return np.exp(-slow * time) * (1 + slow * time * ratio)
+
+
+def fit_zeta(time, value, t_step, name):
+    """Damping of the second-order step response that best fits value after t_step.
+
+    The final value and the step size are solved linearly for each trial zeta and
+    wn. Several starts cover underdamped and overdamped responses.
+    """
+    after = time >= t_step
+    elapsed, value = time[after] - t_step, value[after]
+    if elapsed.size < 20:
+        raise MeasureError(f"{name}: fewer than 20 points after t_step")
+    length = elapsed[-1]
+
+    def residual(parameters):
+        shape = settling_shape(elapsed, parameters[0], 10 ** parameters[1] / length)
+        basis = np.column_stack((np.ones_like(shape), shape))
+        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
+        return basis @ coefficients - value, coefficients
+
+    bounds = ([0.02, math.log10(0.5)], [20.0, math.log10(1e4)])
+    starts = [(zeta, log_wn) for zeta in (0.1, 0.3, 0.6, 1.0, 2.0, 5.0)
+              for log_wn in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)]
+    fits = [least_squares(lambda p: residual(p)[0], start, bounds=bounds) for start in starts]
+    best = min(fits, key=lambda fit: fit.cost)
+
+    error, (_, size) = residual(best.x)
+    if abs(size) < SMALLEST_STEP or np.sqrt(np.mean(error**2)) > 0.1 * abs(size):
+        raise MeasureError(f"{name}: no second-order step response after t_step")
+    return best.x[0]
+
+
+def phase_margin(zeta):
+    """Phase margin of the two-pole loop whose closed-loop damping is zeta, in degrees."""
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
+
+
+def stability(folder):
+    """stability_0.txt, stability_1.txt, ... (or a lone stability.txt): columns time (s) and node (V).
+
+    stability_values.txt: t_step (s), the middle of the input edge, shared by every
+    record. Each record is fitted by a second-order step response after t_step, and
+    its zeta is turned into the phase margin of a two-pole loop. A record fails with
+    a step under 1 uV or a fit residual over 10 % of the step. The numbers must run
+    from 0 without a gap. phase_margin_deg and zeta are those of the worst record.
+    """
+    numbered = sorted(folder.glob("stability_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    lone = folder / "stability.txt"
+    if numbered and lone.exists():
+        raise MeasureError("both stability.txt and stability_N.txt")
+    paths = numbered or [lone]
+    if [path.name for path in numbered] != [f"stability_{i}.txt" for i in range(len(numbered))]:
+        raise MeasureError("stability_N.txt do not run from 0 without a gap")
+    t_step = load_values(folder / "stability_values.txt", ("t_step",))["t_step"]
+
+    zetas = []
+    for path in paths:
+        table = load(path, ("time", "node"))
+        zetas.append(fit_zeta(increasing(table["time"], f"{path.name} time"), table["node"], t_step, path.name))
+    worst = min(zetas, key=phase_margin)
+    return {"phase_margin_deg": phase_margin(worst), "zeta": worst}
+
+
+def headroom(folder):
+    """headroom.txt: columns vdda (V) and out0 to out3 (A), the four full-scale outputs.
+
+    headroom_values.txt: v_corner (V), the corner supply. The reference is the
+    point nearest v_corner + 0.4 V. v_min is the lowest vdda reached from there
+    downwards with every output within 1 % of FS of its reference value at each
+    point on the way. margin_mv = (v_corner - v_min) in mV.
+    """
+    outputs = ("out0", "out1", "out2", "out3")
+    table = load(folder / "headroom.txt", ("vdda",) + outputs)
+    v_corner = load_values(folder / "headroom_values.txt", ("v_corner",))["v_corner"]
+
+    order = np.argsort(-table["vdda"], kind="stable")
+    vdda = table["vdda"][order]
+    current = np.array([table[name][order] for name in outputs])
+    if not vdda[-1] - 1e-6 <= v_corner + HEADROOM_REFERENCE <= vdda[0] + 1e-6:
+        raise MeasureError("headroom.txt: the sweep does not reach v_corner + 0.4 V")
+    if vdda[-1] >= v_corner:
+        raise MeasureError("headroom.txt: the sweep does not go below v_corner")
+
+    reference = np.argmin(np.abs(vdda - (v_corner + HEADROOM_REFERENCE)))
+    within = np.all(np.abs(current - current[:, [reference]]) <= HEADROOM_TOLERANCE, axis=0)
+    lowest = reference
+    while lowest + 1 < vdda.size and within[lowest + 1]:
+        lowest += 1
+    return {"margin_mv": (v_corner - vdda[lowest]) * 1000}
+
+
+def power(folder):
+    """power.txt: columns time (s), ivdda and ivddl (A, supply source currents).
+
+    power_values.txt: vdda and vddl (V). power_windows.txt: columns t0 and t1 (s),
+    one window a row. power_mw is the largest time average over a window of
+    vdda*|ivdda| + vddl*|ivddl|, in mW.
+    """
+    table = load(folder / "power.txt", ("time", "ivdda", "ivddl"))
+    supply = load_values(folder / "power_values.txt", ("vdda", "vddl"))
+    windows = load(folder / "power_windows.txt", ("t0", "t1"))
+    time = increasing(table["time"], "power.txt time")
+
+    drawn = supply["vdda"] * np.abs(table["ivdda"]) + supply["vddl"] * np.abs(table["ivddl"])
+    means = [time_mean(time, drawn, start, stop) for start, stop in zip(windows["t0"], windows["t1"])]
+    return {"power_mw": max(means) * 1e3}
+
+
+BENCHES = {
+    "transfer": transfer,
+    "linearity": linearity,
+    "step": step,
+    "ac": ac,
+    "noise": noise,
+    "stability": stability,
+    "headroom": headroom,
+    "power": power,
+}
+
+
+def main(argv):
+    bench = argv[1] if len(argv) == 2 else ""
+    try:
+        if bench not in BENCHES:
+            raise MeasureError(f"usage: measure.py {'|'.join(BENCHES)}")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figures = BENCHES[bench](Path(folder))
+    # Any failure must fail the check, never leave a figure out
+    except Exception as error:
+        message = " ".join(str(error).split())
+        print(f"measure.py {bench}: {type(error).__name__}: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,27 @@
+* zarwatt analog level: every analog block, trim code and calibration controls as ports
+.subckt zw_analog VDDA VDDL VSS IBIAS IX IY VMID IOUT trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp
+xbias VDDA VSS IBIAS vcn vbp vcp zw_bias
+xinput VDDA VSS IBIAS vcn vbp vcp IX IY i1a i1b i2a i2b zw_input
+xcore VDDA VSS IBIAS vcn vbp vcp i1a i1b i2a i2b ocore zw_core
+
+* controls up to VDDA
+xls0 VDDA VDDL VSS trim0 t0 t0b zw_lshift
+xls1 VDDA VDDL VSS trim1 t1 t1b zw_lshift
+xls2 VDDA VDDL VSS trim2 t2 t2b zw_lshift
+xls3 VDDA VDDL VSS trim3 t3 t3b zw_lshift
+xls4 VDDA VDDL VSS trim4 t4 t4b zw_lshift
+xls5 VDDA VDDL VSS trim5 t5 t5b zw_lshift
+xlsc VDDA VDDL VSS cal calh calhb zw_lshift
+xlsh VDDA VDDL VSS half halfh halfhb zw_lshift
+
+xdac VDDA VSS IBIAS vcn vbp vcp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b halfh halfhb ocore zw_trimdac
+xsteer VDDA VSS ocore IOUT sense VMID calh calhb zw_steer
+
+* comparator, preamp on only in calibration
+xpre VDDA VDDL VSS IBIAS vcn calh calhb sense VMID outp outm zw_preamp
+xlatch VDDL VSS cmp_clk outp outm comp zw_latch
+
+* ocore and sense cross the die between core, DAC and steering
+cwo ocore VSS 80f
+cws sense VSS 60f
+.ends

@@ -1,0 +1,32 @@
+* zarwatt bias: every current a mirror of IBIAS
+* vbn/vcn gate an NMOS unit sink (W=8 L=4 under a W=8 L=4 cascode) at 10 uA.
+* vbp/vcp gate a PMOS unit source (W=24 L=4 under a W=24 L=4 cascode) at 10 uA.
+* vbn is the IBIAS pin itself.
+.subckt zw_bias VDDA VSS vbn vcn vbp vcp
+
+* reference, wide-swing cascode so the units see its drain voltage
+xnr1 vbn vcn nr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr0 nr0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS reference, fed by an NMOS unit
+xnp0 np0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnp1 vbp vcn np0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpr1 vbp vcp pr0 pr0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpr0 pr0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* NMOS cascode line: quarter-width diode sits about one overdrive above vbn
+xpc0 pc0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpc1 vcn vcp pc0 pc0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xncd vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS cascode line: quarter-width diode
+xnc0 nc0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc1 vcp vcn nc0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcd vcp vcp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=6.58 ps=6.58
+
+* bias lines run across the die
+cwn vbn VSS 50f
+cwcn vcn VSS 50f
+cwp vbp VDDA 50f
+cwcp vcp VDDA 50f
+.ends

@@ -1,0 +1,42 @@
+* zarwatt comparator preamplifier
+.subckt zw_preamp VDDA VDDL VSS vbn vcn en enb inp inm outp outm
+
+* input pair, 600 um2 a side for 0.47 mV sigma
+* Wide and short for gm/Id near 19 and low VGS: at ss_cold the inputs sit at 1.5 V and the tail still needs 0.6 V.
+* Bulk tied to the common source (p-well in deep n-well) to drop the body effect.
+xa1 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa2 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa3 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa4 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb1 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb2 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb3 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb4 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+
+* loads to VDDL, about 52 kOhm a side: gain near 10, common mode 0.5 V below VDDL
+xrp1 VDDL rp1 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrp4 rp3 outp VSS sky130_fd_pr__res_high_po w=1 l=38
+xrm1 VDDL rm1 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrm4 rm3 outm VSS sky130_fd_pr__res_high_po w=1 l=38
+
+* tail, two bias units
+xt1 t1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc1 tc vcn t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xt2 t2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc2 tc vcn t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* enable in series with the tail, enb not needed
+* Switching the cascode gates instead pulled the shared vcn line down by 0.5 V at each enable.
+xen cs en tc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* deep n-well and wires
+cdnw cs VDDA 200f
+cwp outp VSS 10f
+cwm outm VSS 10f
+cwi inp VSS 20f
+cwr inm VSS 20f
+.ends
