@@ -187,26 +187,31 @@ def step(folder):
     return {"step_error_pct": abs(change - IDEAL_STEP) / IDEAL_STEP * 100, "step_ua": change * 1e6}
 
 
-def ac(folder):
-    """ac.txt: columns frequency (Hz) and mag (output current per unit Iy, linear).
-
-    bandwidth_mhz is the lowest frequency at which mag has fallen to 1/sqrt(2) of
-    its value at the first frequency, interpolated linearly in log frequency and dB.
-    """
-    table = load(folder / "ac.txt", ("frequency", "mag"))
-    frequency, mag = increasing(table["frequency"], "ac.txt frequency"), table["mag"]
+def falls_3db(frequency, mag, name):
+    """Lowest frequency at which mag has fallen to 1/sqrt(2) of its value at the
+    first frequency, interpolated linearly in log frequency and dB."""
+    frequency = increasing(frequency, f"{name} frequency")
     if np.any(mag <= 0):
-        raise MeasureError("ac.txt: mag must be positive")
+        raise MeasureError(f"{name}: magnitude must be positive")
 
     gain_db = 20 * np.log10(mag)
     target = gain_db[0] - 10 * math.log10(2)
     below = np.flatnonzero(gain_db <= target)
     if below.size == 0:
-        raise MeasureError("ac.txt: mag never falls by 3 dB")
+        raise MeasureError(f"{name}: magnitude never falls by 3 dB")
 
     i = below[0]
     log_f = np.interp(target, gain_db[[i, i - 1]], np.log10(frequency[[i, i - 1]]))
-    return {"bandwidth_mhz": 10**log_f / 1e6}
+    return 10**log_f
+
+
+def ac(folder):
+    """ac.txt: columns frequency (Hz) and mag (output current per unit Iy, linear).
+
+    bandwidth_mhz is where mag has fallen by 3 dB from the first frequency.
+    """
+    table = load(folder / "ac.txt", ("frequency", "mag"))
+    return {"bandwidth_mhz": falls_3db(table["frequency"], table["mag"], "ac.txt") / 1e6}
 
 
 def noise(folder):
@@ -345,6 +350,8 @@ def headroom(folder):
     lowest = reference
     while lowest + 1 < vdda.size and within[lowest + 1]:
         lowest += 1
+    if lowest + 1 == vdda.size:
+        raise MeasureError("headroom.txt: the outputs never leave 1 % of FS, so the sweep ends above the limit")
     return {"margin_mv": (v_corner - vdda[lowest]) * 1000}
 
 
@@ -365,6 +372,38 @@ def power(folder):
     return {"power_mw": max(means) * 1e3}
 
 
+def review(folder):
+    """review_dc.txt: columns iin, loop and pair (A). review_ac.txt: frequency and zmag.
+
+    loop is one loop's M12 current against its injected current iin, pair the
+    sum of both M12 currents of a squarer fed +iin and -iin. The output of one
+    loop is loop - iin/2, whose fitted parabola has its vertex at vertex_loop_ua;
+    the pair's parabola has its vertex at vertex_pair_ua. edge_ua is the smaller
+    signal-device current at |iin| = 20 uA: M12 at -20 uA, or M10 (loop - iin)
+    at +20 uA. injection_pole_mhz is where the injection node's impedance falls
+    by 3 dB.
+    """
+    table = load(folder / "review_dc.txt", ("iin", "loop", "pair"))
+    iin = table["iin"]
+    full = [np.argmin(np.abs(iin - edge)) for edge in (-2 * FS, 2 * FS)]
+    if not all(np.isclose(iin[index], edge, atol=GRID_TOLERANCE) for index, edge in zip(full, (-2 * FS, 2 * FS))):
+        raise MeasureError("review_dc.txt: iin does not reach -20 uA and +20 uA")
+
+    def vertex(output):
+        a, b, _ = np.polyfit(iin, output, 2)
+        if a <= 0:
+            raise MeasureError("review_dc.txt: output is not a parabola opening upward")
+        return -b / (2 * a)
+
+    edge = min(table["loop"][full[0]], table["loop"][full[1]] - iin[full[1]])
+    figures = {"vertex_loop_ua": vertex(table["loop"] - iin / 2) * 1e6,
+               "vertex_pair_ua": vertex(table["pair"]) * 1e6,
+               "edge_ua": edge * 1e6}
+    impedance = load(folder / "review_ac.txt", ("frequency", "zmag"))
+    figures["injection_pole_mhz"] = falls_3db(impedance["frequency"], impedance["zmag"], "review_ac.txt") / 1e6
+    return figures
+
+
 BENCHES = {
     "transfer": transfer,
     "linearity": linearity,
@@ -374,6 +413,7 @@ BENCHES = {
     "stability": stability,
     "headroom": headroom,
     "power": power,
+    "review": review,
 }
 
 

@@ -13,15 +13,22 @@ xb2 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=15
 xb3 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xb4 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
-* loads to VDDL, about 52 kOhm a side: gain near 10, common mode 0.5 V below VDDL
-xrp1 VDDL rp1 VSS sky130_fd_pr__res_high_po w=1 l=38
+* loads to VDDL, about 52 kOhm a side: gain near 9, common mode 0.5 V below VDDL
+xrp1 top rp1 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrp4 rp3 outp VSS sky130_fd_pr__res_high_po w=1 l=38
-xrm1 VDDL rm1 VSS sky130_fd_pr__res_high_po w=1 l=38
+xrm1 top rm1 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=1 l=38
 xrm4 rm3 outm VSS sky130_fd_pr__res_high_po w=1 l=38
+
+* off: loads cut from VDDL and outputs held at VSS
+* Outputs left at VDDL were kicked 0.25 V above it by the latch precharge. One switch for both
+* loads keeps its resistance out of the offset.
+xld top enb VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xop outp enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xom outm enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, two bias units
 xt1 t1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -29,7 +36,7 @@ xc1 tc vcn t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xt2 t2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2 tc vcn t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* enable in series with the tail, enb not needed
+* enable in series with the tail
 * Switching the cascode gates instead pulled the shared vcn line down by 0.5 V at each enable.
 xen cs en tc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -528,6 +528,12 @@ def test_headroom_stops_at_first_excursion(tmp_path):
     assert measure.headroom(tmp_path)["margin_mv"] == pytest.approx(-210)
 
 
+def test_headroom_fails_when_the_sweep_ends_within(tmp_path):
+    headroom_record(tmp_path, (0, 0, 0, 0))
+    with pytest.raises(MeasureError, match="never leave"):
+        measure.headroom(tmp_path)
+
+
 def test_headroom_fails_above_corner(tmp_path):
     headroom_record(tmp_path, (0, 0, 0, 0), v_corner=2.6)
     with pytest.raises(MeasureError, match="below v_corner"):
@@ -577,3 +583,60 @@ def test_power_needs_supply_values(tmp_path):
     (tmp_path / "power_values.txt").write_text("vdda = 3.3\n")
     with pytest.raises(MeasureError, match="missing vddl"):
         measure.power(tmp_path)
+
+
+# review
+
+def review_records(folder, dk=0.0, edge=2.5e-6):
+    """A loop whose output is (iin - vertex)^2 / 16 IB around its bias, and its mirrored pair."""
+    iin = np.linspace(-20e-6, 20e-6, 41)
+    vertex = dk * 10e-6
+
+    def m12(current):
+        return 10e-6 + current / 2 + (current - vertex) ** 2 / (16 * 10e-6)
+
+    loop = m12(iin)
+    loop[0] = edge
+    pair = m12(iin) + m12(-iin)
+    write_table(folder / "review_dc.txt", iin=iin, loop=loop, pair=pair)
+    frequency = np.geomspace(1e5, 1e9, 161)
+    write_table(folder / "review_ac.txt", frequency=frequency, zmag=1 / np.abs(1 + 1j * frequency / 30e6))
+
+
+def test_review_vertex_and_pole(tmp_path):
+    review_records(tmp_path, dk=0.2)
+    figures = measure.review(tmp_path)
+    assert figures["vertex_pair_ua"] == pytest.approx(0, abs=1e-3)
+    assert figures["injection_pole_mhz"] == pytest.approx(30, abs=0.3)
+    assert figures["edge_ua"] == pytest.approx(2.025, abs=1e-6)
+
+
+@pytest.mark.parametrize("dk", [0.1, -0.1])
+def test_review_vertex_sign(tmp_path, dk):
+    iin = np.linspace(-20e-6, 20e-6, 41)
+    loop = 10e-6 + iin / 2 + (iin - dk * 10e-6) ** 2 / (16 * 10e-6)
+    write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
+    write_table(tmp_path / "review_ac.txt", frequency=np.geomspace(1e5, 1e9, 161),
+                zmag=1 / np.abs(1 + 1j * np.geomspace(1e5, 1e9, 161) / 30e6))
+    assert measure.review(tmp_path)["vertex_loop_ua"] == pytest.approx(dk * 10, abs=1e-6)
+
+
+def test_review_edge_takes_the_smaller_device(tmp_path):
+    iin = np.linspace(-20e-6, 20e-6, 41)
+    loop = 10e-6 + iin / 2 + iin**2 / (16 * 10e-6)
+    loop[0], loop[-1] = 3e-6, 20e-6 + 1e-6
+    write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
+    write_table(tmp_path / "review_ac.txt", frequency=np.geomspace(1e5, 1e9, 161),
+                zmag=1 / np.abs(1 + 1j * np.geomspace(1e5, 1e9, 161) / 30e6))
+    assert measure.review(tmp_path)["edge_ua"] == pytest.approx(1, abs=1e-6)
+    loop[0], loop[-1] = 0.5e-6, 20e-6 + 1e-6
+    write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
+    assert measure.review(tmp_path)["edge_ua"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_review_fails_without_full_range(tmp_path):
+    iin = np.linspace(-10e-6, 10e-6, 21)
+    write_table(tmp_path / "review_dc.txt", iin=iin, loop=iin**2, pair=iin**2)
+    write_table(tmp_path / "review_ac.txt", frequency=[1e5, 1e9], zmag=[1.0, 0.1])
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.review(tmp_path)

@@ -35,9 +35,9 @@ xl vddl 0 clk outp outm comp zw_latch
 * next stage: SAR flip-flop input and route
 cload comp 0 20f
 
-* The default truncation tolerance lets the latch decide within one step and gets
-* decisions wrong for inputs up to 30 mV; trtol=1 agrees with a 0.05 ns fixed step.
-.option trtol=1
+* Default tolerances let the latch decide within one step and got decisions wrong for inputs
+* up to 30 mV (0.7 mV at ff_hot with trtol alone). These agree with a 0.02 ns fixed step.
+.option trtol=1 reltol=1e-4
 
 * output latch starts low, since a failed operating point leaves it metastable
 .ic v(xl.q)=0
@@ -132,7 +132,7 @@ echo "settle_ns = $&settle_ns"
 * bound on 1.8 V device stress: widest spread among the nets of the latch
 let hi = v(vddl)
 let lo = 0*v(vddl)
-foreach net clk outp outm comp xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.q xl.qb xl.sm xl.rm
+foreach net clk outp outm comp xl.gp xl.gm xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.b1 xl.b2 xl.q xl.qb
   let hi = (hi + v($net) + abs(hi - v($net)))/2
   let lo = (lo + v($net) - abs(lo - v($net)))/2
 end

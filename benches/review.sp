@@ -1,0 +1,44 @@
+* zarwatt review: loop and pair vertex, edge-device current, injection-node pole
+vdda vdda 0 {vdd}
+ibias vdda ibs 10u
+rbias vdda ibs 10g
+vmb ibs ibias 0
+xb vdda 0 ibias vcn vbp vcp zw_bias
+
+* one loop, ideal injection, an M12 copy at about the loop's VDS (copy currents come out of the ammeters negative)
+iin 0 ns 0
+vmi ns in 0
+xl vdda 0 ibias vcn vbp vcp in s zw_loop
+xcl dl in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+vdl dl 0 1.05
+
+* a balanced pair fed +Iin and -Iin, copies of both M12
+fneg inb 0 vmi 1
+xs vdda 0 ibias vcn vbp vcp ina inb zw_squarer
+fpos 0 ina vmi 1
+xca da ina 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+vda da 0 1.05
+xcb db inb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+vdb db 0 1.05
+
+* the core at zero input with its output copies, for the injection-node impedance
+i1a 0 i1a dc 0 ac 1
+i1b 0 i1b 0
+i2a 0 i2a 0
+i2b 0 i2b 0
+xc vdda 0 ibias vcn vbp vcp i1a i1b i2a i2b ocore zw_core
+vo ocore 0 {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc iin -20u 20u 1u
+let iin = i(vmi)
+let loop = -i(vdl)
+let pair = -i(vda) - i(vdb)
+wrdata review_dc.txt iin loop pair
+ac dec 40 100k 1g
+let zmag = mag(v(i1a))
+wrdata review_ac.txt zmag
+.endc
+.end

@@ -1,0 +1,64 @@
+Plan review
+===========
+
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading added the offset budget case at the end. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Loops biased at IB and fed 2(Ix +- Iy) leave one signal device exactly at cut-off at the four full-scale points; in moderate inversion it still carries about 0.4 uA, 2.4 to 3.2 % of full scale.
+     - high
+     - Unit injection, so full scale uses half of each loop's range and the edge device keeps IB/4. The subtractor doubles, 2(S1 - S2). The overdrive was raised to 0.3 V after the first bench (doc/failures/edge_device_moderate_inversion.md).
+     - nonlinearity at every corner; the review bench prints edge_ua, the smaller signal-device current at full scale
+   * - 2
+     - Kp/Kn of the 5 V devices moves 6 to 10 % between 27 C and either end of the range, and the kit's ss and ff corners do not move mobility; one loop passes dk*Iy to the output, about 3 % of full scale.
+     - high
+     - Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the dk term and every odd-order error.
+     - nonlinearity at ss_cold and ff_hot; the review bench prints the vertex of one loop and of the pair (vertex_loop_ua, vertex_pair_ua)
+   * - 3
+     - Preamp loads returned to VDDA put 3.0 to 3.6 V on the 1.8 V latch gates in run mode, in reset and with VDDA up first; signoff does not check device voltages.
+     - high
+     - Preamp loads returned to VDDL, so no preamp output can rise above VDDL.
+     - the start-up bench prints max_v18_v, the highest node voltage on the latch's terminals, held at 1.98 V by the project's row v18_rating; rail crossings VDDA 3.6 V with VDDL 1.62 V and 3.0 V with 1.98 V
+   * - 4
+     - A headroom figure referenced to the output at the corner supply is zero or more by construction and cannot fail.
+     - medium
+     - The reference is the output at the corner supply plus 0.4 V, so a circuit already compressing at the corner supply gives a negative margin.
+     - headroom
+   * - 5
+     - The conductance at S falls with the nearly-off device while the feed current rises, so a margin of 60 degrees at zero input could fall to a few degrees at full scale.
+     - medium
+     - Compensation on the feedback node y with a series zero, independent of S; with finding 1 the edge device carries IB/4.
+     - stability at zero and at the four full-scale points, every loop
+   * - 6
+     - The matched loop devices put 1.65 pF on the injection node, a pole near 13 MHz, and output copies on that node would bring the bandwidth near 5.5 MHz at ff_hot.
+     - medium
+     - 0.3 V overdrive shrinks the loop devices. The output copies are M12 mirrors with their own cascodes, so the node carries their gates but no output current.
+     - bandwidth at every corner; the review bench prints injection_pole_mhz
+   * - 7
+     - At ff_hot the sense resistor falls to about 35 kOhm, so a 1 mV comparator sigma is 28 nA and the after-trim budget reached 165 nA; the plain search leaves a one-sided residual of up to one LSB.
+     - medium
+     - Comparator sigma at most 0.6 mV, and a half-LSB cell that takes 20 nA from ocore during calibration, so the residual is centred within +-20 nA.
+     - offset, 10 samples at each corner
+   * - 8
+     - With Kn = Kp at typical the mismatch terms are near zero, so a model built from them alone misses the transistor nonlinearity by 1.5 points or more.
+     - medium
+     - The model will take the loop's simulated IO(Iin), cut-off included, at each corner. The model is not built yet.
+     - model_agreement (pending)
+   * - 9
+     - The path to the load passes a fully-on nfet_g5v0d10v5, which the kit gives negative thermal noise, so .noise can read low or nan.
+     - low
+     - The noise figure sums each device's contribution by its magnitude and fails on a nan or on contributions that do not add up to the total; it also prints negative_na.
+     - noise
+   * - 10
+     - The pre-trim offset budget left out the output copies: the copies carry 2 IB at zero input, and with matching areas that keep the bandwidth, the offset sigma comes to about 0.5 uA, so the 1.26 uA trim range is only 2.4 sigma.
+     - high
+     - Not fixed yet. The first transistor circuit confirms it (see Results below). The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
+     - offset_before_trim and offset, 10 samples at each corner; listed in signoff/pending
