@@ -49,6 +49,9 @@ vclk clkd 0 pulse(0 {vddl*clkon} 500n 5n 5n 490n 1u)
 rclk clkd cmp_clk 500
 ccomp comp 0 5f
 
+* output latch from a known state: a failed operating point leaves it metastable
+.ic v(xdut.xlatch.q)=0
+
 xdut vdda vddl 0 ibias ix iy vmid iout trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp zw_analog
 
 * run load: 2 kOhm res_high_po and 1 pF MIM to VMID, ammeter in series

@@ -8,44 +8,50 @@ tran 10n 2u 0 10n
 meas tran before avg i(vmeas) from=1.5u to=2u
 let offset = abs(before)*1e9
 set offset_before = "$&offset"
+set v18 = 0
 
-* highest node voltage on the latch's terminals, VSS being the lowest
-let top = vecmax(v(vddl))
-set v18 = "$&top"
-
-* search: trial bit on, comparator fires 0.5 us later, keep the bit while sense is below VMID
+* Six trials, then the trimmed run (bit 0). Each trial starts settled at its code, and the comparator
+* fires 0.5 us in; the bit stays while sense is below VMID.
 set code = 0
-foreach bit 32 16 8 4 2 1
-  let trial = $code + $bit
-  set trial_code = "$&trial"
-  alterparam code=$trial_code
-  alterparam calv=1
-  alterparam halfv=1
-  alterparam clkon=1
+foreach bit 32 16 8 4 2 1 0
+  if $bit > 0
+    let trial = $code + $bit
+    set trial_code = "$&trial"
+    alterparam code=$trial_code
+    alterparam calv=1
+    alterparam halfv=1
+    alterparam clkon=1
+  else
+    alterparam code=$code
+    alterparam calv=0
+    alterparam halfv=0
+    alterparam clkon=0
+  end
   reset
-  tran 10n 1u 0 10n
-  meas tran decision find v(comp) at=0.95u
-  let half_rail = v(vddl)[0]/2
-  if decision < half_rail
-    set code = $trial_code
+  tran 10n 2u 0 10n
+  if $bit > 0
+    meas tran decision find v(comp) at=0.95u
+    let half_rail = v(vddl)[0]/2
+    if decision < half_rail
+      set code = $trial_code
+    end
+  else
+    meas tran after avg i(vmeas) from=1.5u to=2u
   end
-  let top = vecmax(v(xdut.outp))
-  if vecmax(v(xdut.outm)) > top
-    let top = vecmax(v(xdut.outm))
+
+  * 1.8 V device stress: widest spread among the latch's nets at any instant
+  let hi = v(vddl)
+  let lo = 0*v(vddl)
+  foreach net cmp_clk comp xdut.outp xdut.outm xdut.xlatch.ck xdut.xlatch.ckb xdut.xlatch.gp xdut.xlatch.gm xdut.xlatch.tail xdut.xlatch.di1 xdut.xlatch.di2 xdut.xlatch.a1 xdut.xlatch.a2 xdut.xlatch.b1 xdut.xlatch.b2 xdut.xlatch.q xdut.xlatch.qb
+    let hi = (hi + v($net) + abs(hi - v($net)))/2
+    let lo = (lo + v($net) - abs(lo - v($net)))/2
   end
-  if top > $v18
-    set v18 = "$&top"
+  let spread = vecmax(hi - lo)
+  if spread > $v18
+    set v18 = "$&spread"
   end
 end
 
-* trimmed, back in run mode
-alterparam code=$code
-alterparam calv=0
-alterparam halfv=0
-alterparam clkon=0
-reset
-tran 10n 2u 0 10n
-meas tran after avg i(vmeas) from=1.5u to=2u
 let offset_before_na = $offset_before
 let offset_after_na = abs(after)*1e9
 let trim_code = $code

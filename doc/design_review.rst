@@ -62,3 +62,48 @@ The plan was reviewed before design work by reading the specification and the pl
      - high
      - Not fixed yet. The first transistor circuit confirms it (see Results below). The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
      - offset_before_trim and offset, 10 samples at each corner; listed in signoff/pending
+
+Results of the review bench
+---------------------------
+
+The figures that no row of the specification holds come from the review bench (benches/review.sp), run on the schematic with no mismatch by ``signoff sim signoff/zarwatt.toml review --corner tt --at temp=-40,105`` and ``--corner ss_cold,ff_hot``. The vertex is where a fitted parabola of the output against the injected current has its minimum, so a shift of 1 uA passes about 1 uA times Iy/IB/8 to the output of a lone loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Vertex, one loop (uA)
+     - Vertex, pair (uA)
+     - Smaller signal-device current at 20 uA (uA)
+     - Injection-node pole (MHz)
+   * - tt, 27 C
+     - 1.10
+     - 0.00
+     - 2.23
+     - 46.5
+   * - tt, -40 C
+     - -0.15
+     - 0.00
+     - 2.45
+     - 54.9
+   * - tt, 105 C
+     - 2.49
+     - 0.00
+     - 1.94
+     - 40.3
+   * - ss_cold
+     - -0.24
+     - 0.00
+     - 2.33
+     - 54.3
+   * - ff_hot
+     - 2.55
+     - 0.00
+     - 2.00
+     - 40.5
+
+A lone loop moves its vertex by 1.3 to 1.4 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at ff_hot.
+
+The start-up bench prints max_v18_v, the highest node voltage on the StrongARM latch's terminals through the offset reading, the six decisions and the trimmed run. It came to VDDL at each corner (1.80, 1.62 and 1.98 V), so the preamp's outputs never rose above VDDL. The rail crossings (VDDA 3.6 V with VDDL 1.62 V, and 3.0 V with 1.98 V) have not been run on the whole circuit yet.
+
+The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 10.7 nA in all.

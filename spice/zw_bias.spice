@@ -22,7 +22,7 @@ xncd vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * PMOS cascode line: quarter-width diode
 xnc0 nc0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnc1 vcp vcn nc0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcd vcp vcp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=6.58 ps=6.58
+xpcd vcp vcp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bias lines run across the die
 cwn vbn VSS 50f

@@ -1,36 +1,40 @@
 * zarwatt comparator preamplifier
 .subckt zw_preamp VDDA VDDL VSS vbn vcn en enb inp inm outp outm
 
-* input pair, 600 um2 a side for 0.47 mV sigma
-* Wide and short for gm/Id near 19 and low VGS: at ss_cold the inputs sit at 1.5 V and the tail still needs 0.6 V.
-* Bulk tied to the common source (p-well in deep n-well) to drop the body effect.
-xa1 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xa2 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xa3 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xa4 outm inp cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xb1 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xb2 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xb3 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xb4 outp inm cs cs sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+* VDDA is not used inside: the pair sits in the substrate, the loads return to VDDL
 
-* loads to VDDL, about 52 kOhm a side: gain near 9, common mode 0.5 V below VDDL
-xrp1 top rp1 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrp4 rp3 outp VSS sky130_fd_pr__res_high_po w=1 l=38
-xrm1 top rm1 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=1 l=38
-xrm4 rm3 outm VSS sky130_fd_pr__res_high_po w=1 l=38
+* input pair, 600 um2 a side for 0.47 mV sigma, wide and short for gm/Id near 19
+* Bulk at VSS on purpose. With the bulk on the common source, VGS fell to 0.6 V at ff_hot and
+* the pair went into triode with VDDA 3.6 V and VDDL 1.62 V (gain 0.03).
+xa1 outm inp cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa2 outm inp cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa3 outm inp cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xa4 outm inp cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb1 outp inm cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb2 outp inm cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb3 outp inm cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xb4 outp inm cs VSS sky130_fd_pr__nfet_g5v0d10v5 w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+
+* loads to VDDL, 40 kOhm a side: gain 6 to 11 over corners, common mode about 0.4 V below VDDL
+xrp1 top rp1 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrp2 rp1 rp2 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrp3 rp2 rp3 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrp4 rp3 outp VSS sky130_fd_pr__res_high_po w=2 l=60
+xrm1 top rm1 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrm2 rm1 rm2 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrm3 rm2 rm3 VSS sky130_fd_pr__res_high_po w=2 l=60
+xrm4 rm3 outm VSS sky130_fd_pr__res_high_po w=2 l=60
 
 * off: loads cut from VDDL and outputs held at VSS
-* Outputs left at VDDL were kicked 0.25 V above it by the latch precharge. One switch for both
+* Outputs left at VDDL would be kicked above it by each latch precharge. One switch for both
 * loads keeps its resistance out of the offset.
 xld top enb VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xop outp enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xom outm enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, two bias units
+* At ss_cold the tail node falls to 0.46 V and the cascodes leave saturation, but the current
+* stays within 1 %.
 xt1 t1 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc1 tc vcn t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xt2 t2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,8 +44,8 @@ xc2 tc vcn t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * Switching the cascode gates instead pulled the shared vcn line down by 0.5 V at each enable.
 xen cs en tc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* deep n-well and wires
-cdnw cs VDDA 200f
+* wires
+cwc cs VSS 50f
 cwp outp VSS 10f
 cwm outm VSS 10f
 cwi inp VSS 20f

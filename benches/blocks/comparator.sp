@@ -16,7 +16,7 @@ xb vdda 0 vbn vcn vbp vcp zw_bias
 * dstep toggles the sense level around dv every clock cycle, 100 ns after clk falls
 vmid mid 0 {vdd/2}
 rmid mid inm 1k
-vsen sen 0 pulse({vdd/2+dv-dstep} {vdd/2+dv+dstep} 1.1u 5n 5n 995n 2u)
+vsen sen 0 pulse({vdd/2+dv-dstep} {vdd/2+dv+dstep} 1.1u 5n 5n 995n 2u) ac 1
 rsen sen inp 50k
 
 * enable at VDDA level
@@ -48,14 +48,19 @@ set num_threads=1
 * trip point: bisection on dv, three decisions a step, the last one read
 set lo = -8e-3
 set hi = 8e-3
-let vcomp = 0
-foreach bound $lo $hi
-  alterparam dv = $bound
-  reset
-  tran 1n 2.9u
-  let vcomp = v(comp)[length(v(comp))-1]
-  let half = v(vddl)[0]/2
-  echo "comp at dv $bound is $&vcomp"
+alterparam dv = $lo
+reset
+tran 1n 2.9u
+let below = v(comp)[length(v(comp))-1]
+set below = $&below
+alterparam dv = $hi
+reset
+tran 1n 2.9u
+let above = v(comp)[length(v(comp))-1]
+let half = v(vddl)[0]/2
+if ($below > half) | (above < half)
+  echo "error: trip point outside +-8 mV"
+  quit 1
 end
 repeat 14
   let mid = ($lo + $hi)/2
@@ -98,6 +103,12 @@ echo "out_cm_v = $&outcm"
 let cs = v(xp.cs)
 echo "tail_node_v = $&cs"
 
+* input capacitance that the sense node sees
+ac lin 1 100k 100k
+let iin = (v(sen) - v(inp))/50e3
+let cin_pf = 1e12*imag(iin/v(inp))/(2*pi*100e3)
+echo "cin_pf = $&cin_pf"
+
 * sequence: enable low until 4 us, then sense toggling 2 mV around the trip point
 alterparam dv = $trip
 alterparam dstep = 2e-3
@@ -120,7 +131,9 @@ meas tran dfall trig v(clk) val=$&half rise=9 targ v(comp) val=$&half fall=1 td=
 let decide_ns = 1e9*((drise + dfall + abs(drise - dfall))/2)
 echo "decide_ns = $&decide_ns"
 
-* preamp settling to 1 % after the 4 mV step at 7.1 us
+* settling to 1 % after the 4 mV step at 7.1 us, at the output and at the pair's gates
+* The 50 kOhm source into the pair's gates sets most of it; settle_preamp_ns is the lag
+* of the output behind the gates.
 let vod = v(outp) - v(outm)
 meas tran vod0 find vod at=7.1u
 meas tran vod1 find vod at=7.49u
@@ -128,11 +141,18 @@ let v99 = vod1 - 0.01*(vod1 - vod0)
 meas tran t99 when vod=$&v99 rise=last from=7.1u to=7.49u
 let settle_ns = (t99 - 7.1u)*1e9
 echo "settle_ns = $&settle_ns"
+let vid = v(inp) - v(inm)
+meas tran vid0 find vid at=7.1u
+meas tran vid1 find vid at=7.49u
+let u99 = vid1 - 0.01*(vid1 - vid0)
+meas tran tin99 when vid=$&u99 rise=last from=7.1u to=7.49u
+let settle_preamp_ns = (t99 - tin99)*1e9
+echo "settle_preamp_ns = $&settle_preamp_ns"
 
 * bound on 1.8 V device stress: widest spread among the nets of the latch
 let hi = v(vddl)
 let lo = 0*v(vddl)
-foreach net clk outp outm comp xl.gp xl.gm xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.b1 xl.b2 xl.q xl.qb
+foreach net clk outp outm comp xl.ck xl.ckb xl.gp xl.gm xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.b1 xl.b2 xl.q xl.qb
   let hi = (hi + v($net) + abs(hi - v($net)))/2
   let lo = (lo + v($net) - abs(lo - v($net)))/2
 end
