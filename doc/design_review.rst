@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading the specification and the pl
      - Preamp loads returned to VDDA put 3.0 to 3.6 V on the 1.8 V latch gates in run mode, in reset and with VDDA up first; signoff does not check device voltages.
      - high
      - Preamp loads returned to VDDL, so no preamp output can rise above VDDL.
-     - the start-up bench prints max_v18_v, the highest node voltage on the latch's terminals, held at 1.98 V by the project's row v18_rating; rail crossings VDDA 3.6 V with VDDL 1.62 V and 3.0 V with 1.98 V
+     - the start-up bench prints max_v18_v, the widest spread among the latch's nets, held at 1.98 V by the project's row v18_rating; rail crossings VDDA 3.6 V with VDDL 1.62 V and 3.0 V with 1.98 V
    * - 4
      - A headroom figure referenced to the output at the corner supply is zero or more by construction and cannot fail.
      - medium
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 10
      - The pre-trim offset budget left out the output copies: the copies carry 2 IB at zero input, and with matching areas that keep the bandwidth, the offset sigma comes to about 0.5 uA, so the 1.26 uA trim range is only 2.4 sigma.
      - high
-     - Not fixed yet. The first transistor circuit confirms it (see Results below). The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
+     - Not fixed yet. The first transistor circuit confirms it: the pre-trim offset sigma came to 0.63, 0.76 and 0.53 uA at tt, ss_cold and ff_hot (10 samples each, start-up bench in the whole run of signoff), and one sample at ss_cold fell outside the trim range. The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
      - offset_before_trim and offset, 10 samples at each corner; listed in signoff/pending
 
 Results of the review bench
@@ -104,6 +104,6 @@ The figures that no row of the specification holds come from the review bench (b
 
 A lone loop moves its vertex by 1.3 to 1.4 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at ff_hot.
 
-The start-up bench prints max_v18_v, the highest node voltage on the StrongARM latch's terminals through the offset reading, the six decisions and the trimmed run. It came to VDDL at each corner (1.80, 1.62 and 1.98 V), so the preamp's outputs never rose above VDDL. The rail crossings (VDDA 3.6 V with VDDL 1.62 V, and 3.0 V with 1.98 V) have not been run on the whole circuit yet.
+The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. It came to 1.87 V at tt and 2.07 V at ff_hot, where the latch's inner nodes overshoot VDDL by 0.09 V at its clock edges; the preamp's outputs stay below VDDL. The project's row v18_rating (at most 1.98 V) is therefore open at ff_hot and listed. The rail crossings (VDDA 3.6 V with VDDL 1.62 V, and 3.0 V with 1.98 V) were run on the comparator's own bench only, where the spread reached 1.69 V and 2.06 V.
 
 The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 10.7 nA in all.

@@ -32,27 +32,29 @@ zw_analog (spice/zw_analog.spice) holds every analog block and takes trim[5:0], 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet) at the typical corner (3.3 V, VDDL 1.8 V, 27 C) with no mismatch, unless the row says otherwise. Each was made by `signoff sim signoff/zarwatt.toml BENCH --corner tt --samples 0`, BENCH being the bench named in the row.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one whole run of `signoff run signoff/zarwatt.toml`, as CI runs it. The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low). The transfer, linearity and start-up benches trim the part first; the first two take the code that best nulls the offset they read at zero input, the start-up bench runs the six-bit search on the comparator.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| function_tt, error at the four full-scale points | at most 10 % | RESULT_TRANSFER % | transfer |
-| nonlinearity | at most 2.5 % | RESULT_LINEARITY % | linearity |
-| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 1.70 % | step |
-| offset after calibration, 10 mismatch samples | at most 150 nA | 111 nA worst | startup, `--samples 10` |
-| offset before trim, 10 mismatch samples | reported | 58 to 1307 nA, sigma 631 nA | startup, `--samples 10` |
-| noise, 1 kHz to 1 MHz | at most 25 nA rms | 10.7 nA | noise |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 8.44 MHz | ac |
-| power, both rails, worst input | at most 2.0 mW | 1.996 mW | power |
-| headroom margin | at least 0 mV | 789 mV | headroom |
-| stability, worst loop and input | at least 45 deg | 60.0 deg | stability |
-| calibration time | at most 12 us | not measured, no start-up logic yet | startup |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| function, error at the four full-scale points | at most 10 % | 0.72 % | 2.53 % | 2.81 % | transfer |
+| nonlinearity | at most 2.5 % | 1.62 % | 1.03 % | 2.29 % | linearity |
+| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 1.70 % | 1.12 % | 3.86 % | step |
+| offset after calibration, worst of 10 samples | at most 150 nA | 62 nA | 422 nA | 17 nA | startup |
+| offset before trim, 10 samples | reported | 58 to 1307 nA | 20 to 1650 nA | 35 to 1027 nA | startup |
+| noise, 1 kHz to 1 MHz | at most 25 nA rms | 11.5 nA | 11.8 nA | 11.3 nA | noise |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 8.43 MHz | 8.70 MHz | 8.22 MHz | ac |
+| power, both rails, worst input | at most 2.0 mW | 1.89 mW | | | power |
+| headroom margin | at least 0 mV | 789 mV | 474 mV | 985 mV | headroom |
+| stability, worst loop and input | at least 45 deg | 60.0 deg | 66.4 deg | 53.2 deg | stability |
+| calibration time | at most 12 us | not measured: no start-up logic yet | | | startup |
+| 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.87 V | 1.66 V | 2.07 V | startup |
+
+At ss_cold one sample of ten starts 1.65 uA off, beyond the 1.26 uA trim range, and ends at code 63 with 422 nA. The latch's inner nodes overshoot VDDL at its clock edges at ff_hot. Both are open, as are the start-up logic, the model, the drawn core and the planted faults; signoff/pending lists each with its reason, and CI prints it.
 
 The transfer curve below comes from the linearity bench at tt (`make`).
 
 ![Four-quadrant transfer at tt](doc/transfer.png)
 
-What is open, the corners among it, stands in signoff/pending, which CI prints.
 
 ## Tools
 
