@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 10
      - The pre-trim offset budget left out the output copies: the copies carry 2 IB at zero input, and with matching areas that keep the bandwidth, the offset sigma comes to about 0.5 uA, so the 1.26 uA trim range is only 2.4 sigma.
      - high
-     - Not fixed yet. The first transistor circuit confirms it: the pre-trim offset sigma came to 0.63, 0.76 and 0.53 uA at tt, ss_cold and ff_hot (10 samples each, start-up bench in the whole run of signoff), and one sample at ss_cold fell outside the trim range. The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
+     - Not fixed yet. The first transistor circuit confirms it: the pre-trim offset sigma came to 0.63, 0.76 and 0.53 uA at tt, ss_cold and ff_hot (10 samples each, start-up bench in the whole run of signoff), and one sample at ss_cold fell outside the trim range. A sensitivity budget (below) shows that the input stage and the bias lines, which the plan left out, dominate. The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
      - offset_before_trim and offset, 10 samples at each corner; listed in signoff/pending
 
 Results of the review bench
@@ -107,3 +107,28 @@ A lone loop moves its vertex by 1.3 to 1.4 uA between 27 C and either end of the
 The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. It came to 1.87 V at tt and 2.07 V at ff_hot, where the latch's inner nodes overshoot VDDL by 0.09 V at its clock edges; the preamp's outputs stay below VDDL. The project's row v18_rating (at most 1.98 V) is therefore open at ff_hot and listed. The rail crossings (VDDA 3.6 V with VDDL 1.62 V, and 3.0 V with 1.98 V) were run on the comparator's own bench only, where the spread reached 1.69 V and 2.06 V.
 
 The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 10.7 nA in all.
+
+Offset budget from sensitivities
+--------------------------------
+
+The pre-trim offset was budgeted per device from DC sensitivities. ``signoff sim benches/blocks/blocks.toml sens --corner CORNER`` runs ngspice's ``.sens`` on the output current of the input stage and core at zero input, with ocore held at mid-rail, and ``python3 benches/offset_budget.py SENS_FILE benches/blocks/sens.sp spice/*.spice`` weighs each device's vth0 sensitivity by the kit's threshold spread (sw_mm_vth0 over the square root of W L) and adds them in quadrature. Note that ``.sens`` perturbs every model parameter, and some perturbations (of the channel-length offset) end in a fatal message, so signoff reports the run as failed; the vth0 lines that the budget reads are written all the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma from sensitivities (nA)
+     - Sigma of 10 mismatch samples (nA)
+   * - tt
+     - 860
+     - 631
+   * - ss_cold
+     - 1040
+     - 759
+   * - ff_hot
+     - 723
+     - 531
+
+The sensitivity figure runs about 1.35 times the sampled one at every corner; the cause has not been found. Both are well above the 420 nA at which three sigma fits in the 1.26 uA trim range. At tt the largest groups are the input stage's NMOS and PMOS copies (about 0.3 uA each for X and Y), the PMOS reference of the bias (0.29 uA) and its NMOS feed (0.27 uA), the subtractor's PMOS mirror (0.16 uA a side), the input stage's 2 Idc sources (0.13 to 0.15 uA), and each loop (0.11 uA).
+
+The input stage matters because the output copies mirror M12, whose current is IB + Iin/2 + IO. The signal half of Iin cancels between the two loops of a pair, but any DC error in the injected currents passes to the output. The plan's offset budget counted the loops and the subtractor only. Taking each loop's IP as well (from the feed device) would cancel Iin, but the feed follows only within the loop's bandwidth. This is the open item offset_budget in signoff/pending.

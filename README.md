@@ -71,7 +71,7 @@ The project needs ngspice 45, Python 3 with numpy, scipy, pytest and matplotlib,
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| benches/ | the plain ngspice decks that signoff runs, their shared fixture and the measurement module; benches/blocks/ holds the block benches used while designing |
+| benches/ | the plain ngspice decks that signoff runs, their shared fixture, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the plan review, a note on each design failure met, plots |
 | tests/ | tests of the measurement module; tests/cases/ holds inputs written here |
