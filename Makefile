@@ -9,7 +9,9 @@ all: transfer
 # four-quadrant transfer on the 11 x 11 grid, the trim search, and the transfer plot
 transfer:
 	$(SIM) linearity --corner tt
-	$(SIM) startup --corner tt --samples 0
+	@# calibration_time stays unmeasured until the start-up logic exists, so judge the printed figures
+	mkdir -p build
+	$(SIM) startup --corner tt --samples 0 | tee build/startup_tt.txt; grep -q "offset_after_na=" build/startup_tt.txt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
 test:

@@ -1,4 +1,4 @@
-* zarwatt subtractor: ocore = 2(S1 - S2), copies of each loop's M12, never taken from the injection node
+* zarwatt subtractor: ocore = 2(S1 - S2) from copies of each loop's M12; no output current is drawn from the injection node
 * g1a g1b: squarer 1 injection nodes (M12 gates), g2a g2b: squarer 2.
 .subckt zw_subtract VDDA VSS vbp vcp g1a g1b g2a g2b ocore
 
