@@ -8,13 +8,13 @@ xb vdda 0 ibias vcn vbp vcp zw_bias
 * one loop, ideal injection, an M12 copy at about the loop's VDS (copy currents come out of the ammeters negative)
 iin 0 ns 0
 vmi ns in 0
-xl vdda 0 ibias vcn vbp vcp in s zw_loop
+xl vdda 0 ibias vcn vbp vcp vbl in s f zw_loop
 xcl dl in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vdl dl 0 1.05
 
 * a balanced pair fed +Iin and -Iin, copies of both M12
 fneg inb 0 vmi 1
-xs vdda 0 ibias vcn vbp vcp ina inb zw_squarer
+xs vdda 0 ibias vcn vbp vcp vbl ina inb fa fb zw_squarer
 fpos 0 ina vmi 1
 xca da ina 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vda da 0 1.05

@@ -1,14 +1,14 @@
-* zarwatt input stage: IX, IY into diodes biased at Idc = 20 uA, unit copies into the four loops
+* zarwatt input stage: IX, IY into diodes biased at Idc = 15 uA, unit copies into the four loops
 * i1a gets +(Ix+Iy), i1b -(Ix+Iy), i2a +(Ix-Iy), i2b -(Ix-Iy), positive into the node.
 .subckt zw_input VDDA VSS vbn vcn vbp vcp IX IY i1a i1b i2a i2b
 
-* Idc into IX, two PMOS units
-xpx0 px0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqx0 IX vcp px0 px0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpx1 px1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqx1 IX vcp px1 px1 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Idc into IX, two PMOS units of W = 18 um
+xpx0 px0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqx0 IX vcp px0 px0 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpx1 px1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqx1 IX vcp px1 px1 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* IX diode, wide-swing cascode, 10 to 30 uA at no more than the unit's current density
+* IX diode, wide-swing cascode, 5 to 25 uA at no more than the unit's current density
 xnxd0 nxd IX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnxd1 IX vcn nxd VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -30,11 +30,11 @@ xpx11 i1a vcp px10 px10 sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 
 xpx20 px20 pxd VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpx21 i2a vcp px20 px20 sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* Idc into IY, two PMOS units
-xpy0 py0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqy0 IY vcp py0 py0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpy1 py1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqy1 IY vcp py1 py1 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Idc into IY, two PMOS units of W = 18 um
+xpy0 py0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqy0 IY vcp py0 py0 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpy1 py1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqy1 IY vcp py1 py1 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * IY diode
 xnyd0 nyd IY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -58,25 +58,29 @@ xpy11 i1a vcp py10 py10 sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 
 xpy20 py20 pyd VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xpy21 i2b vcp py20 py20 sky130_fd_pr__pfet_g5v0d10v5 w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* 2 Idc out of i1a, four NMOS units
-xna0 na0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna1 i1a vcn na0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna2 na2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna3 i1a vcn na2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna4 na4 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna5 i1a vcn na4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna6 na6 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xna7 i1a vcn na6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2 Idc out of i1a from a replica of the IX source and diode
+* Take Idc back through the same lineage that brought it in. Sinks from vbn differed from the
+* vbp sources by 0.35 to 0.6 %, and that error e reached the output as Iin*e/(4 IB).
+xpz0 pz0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqz0 zd vcp pz0 pz0 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpz1 pz1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqz1 zd vcp pz1 pz1 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xnzd0 nzd zd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnzd1 zd vcn nzd VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnz10 nz10 zd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnz11 i1a vcn nz10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnz20 nz20 zd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnz21 i1a vcn nz20 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* 2 Idc into i1b, four PMOS units
-xpb0 pb0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqb0 i1b vcp pb0 pb0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpb1 pb1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqb1 i1b vcp pb1 pb1 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpb2 pb2 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqb2 i1b vcp pb2 pb2 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpb3 pb3 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xqb3 i1b vcp pb3 pb3 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 2 Idc into i1b, four PMOS units of W = 18 um
+xpb0 pb0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqb0 i1b vcp pb0 pb0 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpb1 pb1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqb1 i1b vcp pb1 pb1 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpb2 pb2 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqb2 i1b vcp pb2 pb2 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xpb3 pb3 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xqb3 i1b vcp pb3 pb3 sky130_fd_pr__pfet_g5v0d10v5 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * pins and the runs to the core
 cwx IX VSS 200f

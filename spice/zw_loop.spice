@@ -1,33 +1,39 @@
 * zarwatt dual-translinear loop: VSG8 + VGS5 = VSG10 + VGS12, every bulk on its own source
-.subckt zw_loop VDDA VSS vbn vcn vbp vcp in s
+.subckt zw_loop VDDA VSS vbn vcn vbp vcp vbl in s f
 
-* bias pair at IB, 0.3 V overdrive keeps the edge device out of moderate inversion, M8 and M10 alike, M5 and M12 alike
-xm5 n1 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xm8 y n1 s s sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* bias pair at IB, M8 and M10 alike; M5 at M12's W/L with 2.25 times the area
+* A W/L match is enough for M5: any error of its own is common to the four loops.
+xm5 n1 n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xm8 y n1 s s sky130_fd_pr__pfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* signal pair, input injected between them
-xm10 in in s s sky130_fd_pr__pfet_g5v0d10v5 w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xm12 in in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* signal pair, input injected between them, 0.3 V overdrive keeps the edge device out of moderate inversion
+xm10 in in s s sky130_fd_pr__pfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xm12 in in VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* IB into M5
-xpb0 pb0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpb1 n1 vcp pb0 pb0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* M10 copy folded into an M12-sized diode, so IP + IN leaves with no term linear in the injected current
+* Fold to VSS: S sits above VMID at ff_hot, so the copy cannot feed ocore directly.
+xm10c f in s s sky130_fd_pr__pfet_g5v0d10v5 w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmfd f f VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* IB into M5 from the core's own low-gm line, half the gm/I of a bias unit
+xpb n1 vbl VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * IB out of M8, two stacked units twice: y is too low for a cascode at ss_cold
-xnb0 nb0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb1 y vbn nb0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb2 nb2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb3 y vbn nb2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb0 nb0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnb1 y vbn nb0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnb2 nb0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnb3 y vbn nb0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* level shift up from y to the feed gate, y sits below S at every corner
+* level shift up from y to the feed gate at half a unit, y sits below S at every corner
 xsf VSS y fg fg sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xps0 ps0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xps1 fg vcp ps0 ps0 sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xps0 ps0 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xps1 fg vcp ps0 ps0 sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* feed device, 2 IB at zero input and 3.25 IB at full scale, 0.5 V left at ss_cold
+* feed device, 3 IB at zero input and 5.5 IB at the edge of the range
 xmf s fg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * dominant pole at y, series resistor adds a zero near the crossover
+* 1.6 pF: 1 pF left 47 deg at ff_hot once the M10 copy loaded S.
 xrz y yc VSS sky130_fd_pr__res_high_po w=1 l=12
-xcc yc VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcc yc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends

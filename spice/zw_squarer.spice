@@ -1,9 +1,11 @@
 * zarwatt squarer: balanced pair of loops fed +Iin and -Iin, cancels Kp/Kn drift and odd-order errors
-.subckt zw_squarer VDDA VSS vbn vcn vbp vcp ina inb
-xa VDDA VSS vbn vcn vbp vcp ina sa zw_loop
-xb VDDA VSS vbn vcn vbp vcp inb sb zw_loop
+.subckt zw_squarer VDDA VSS vbn vcn vbp vcp vbl ina inb fa fb
+xa VDDA VSS vbn vcn vbp vcp vbl ina sa fa zw_loop
+xb VDDA VSS vbn vcn vbp vcp vbl inb sb fb zw_loop
 
-* injection nodes run to the input stage and the output copies
+* injection and fold nodes run to the input stage and the output copies
 cwa ina VSS 30f
 cwb inb VSS 30f
+cwfa fa VSS 20f
+cwfb fb VSS 20f
 .ends

@@ -2,7 +2,7 @@
 vdda vdda 0 {vdd}
 ib vdda vbn 10u
 xb vdda 0 vbn vcn vbp vcp zw_bias
-xl vdda 0 vbn vcn vbp vcp in s zw_loop
+xl vdda 0 vbn vcn vbp vcp vbl in s f zw_loop
 iin 0 in dc 0 ac 1
 xcp d in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58
 vd vdda d 0
