@@ -2,7 +2,7 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer test review clean
+.PHONY: all transfer test review offset-samples clean
 
 all: transfer
 
@@ -19,6 +19,11 @@ test:
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
+offset-samples:
+	mkdir -p build
+	for corner in tt ss_cold; do $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; done
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
 review:

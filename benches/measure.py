@@ -381,7 +381,8 @@ def review(folder):
     the pair's parabola has its vertex at vertex_pair_ua. edge_ua is the smaller
     signal-device current at |iin| = 20 uA: M12 at -20 uA, or M10 (loop - iin)
     at +20 uA. injection_pole_mhz is where the injection node's impedance falls
-    by 3 dB.
+    by 3 dB. input_resistance_kohm is the largest dV/dI at IX or IY at +-10 uA
+    (review_rin_x.txt, review_rin_y.txt).
     """
     table = load(folder / "review_dc.txt", ("iin", "loop", "pair"))
     iin = table["iin"]
@@ -401,7 +402,23 @@ def review(folder):
                "edge_ua": edge * 1e6}
     impedance = load(folder / "review_ac.txt", ("frequency", "zmag"))
     figures["injection_pole_mhz"] = falls_3db(impedance["frequency"], impedance["zmag"], "review_ac.txt") / 1e6
+    figures["input_resistance_kohm"] = max(input_resistance(folder / name) for name in ("review_rin_x.txt", "review_rin_y.txt")) / 1e3
     return figures
+
+
+def input_resistance(path):
+    """Largest dV/dI at a pin at -FS and +FS, from a DC sweep of its current (columns i-sweep and vin)."""
+    table = load(path, ("i-sweep", "vin"))
+    current = increasing(table["i-sweep"], f"{Path(path).name}: i-sweep")
+    slopes = []
+    for edge in (-FS, FS):
+        index = int(np.argmin(np.abs(current - edge)))
+        if not math.isclose(current[index], edge, abs_tol=GRID_TOLERANCE) or not 0 < index < current.size - 1:
+            raise MeasureError(f"{Path(path).name}: the sweep does not straddle {edge * 1e6:+g} uA")
+        slopes.append((table["vin"][index + 1] - table["vin"][index - 1]) / (current[index + 1] - current[index - 1]))
+    if min(slopes) <= 0:
+        raise MeasureError(f"{Path(path).name}: the pin voltage does not rise with its current")
+    return max(slopes)
 
 
 BENCHES = {

@@ -1,9 +1,14 @@
-* zarwatt review: loop and pair vertex, edge-device current, injection-node pole
+* zarwatt review: loop and pair vertex, edge-device current, injection-node pole, input resistance
 vdda vdda 0 {vdd}
 ibias vdda ibs 10u
 rbias vdda ibs 10g
 vmb ibs ibias 0
 xb vdda 0 ibias vcn vbp vcp zw_bias
+
+* loop IB line as in zw_core
+xlr0 lr0 ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlr1 vbl vcn lr0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xld vbl vbl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * one loop, ideal injection, an M12 copy at about the loop's VDS (copy currents come out of the ammeters negative)
 iin 0 ns 0
@@ -29,6 +34,13 @@ i2b 0 i2b 0
 xc vdda 0 ibias vcn vbp vcp i1a i1b i2a i2b ocore zw_core
 vo ocore 0 {vdd/2}
 
+* the input stage into a second core, for the input resistance at the pins
+iix 0 ix 0
+iiy 0 iy 0
+xi2 vdda 0 ibias vcn vbp vcp ix iy j1a j1b j2a j2b zw_input
+xc2 vdda 0 ibias vcn vbp vcp j1a j1b j2a j2b ocore2 zw_core
+vo2 ocore2 0 {vdd/2}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -40,5 +52,11 @@ wrdata review_dc.txt iin loop pair
 ac dec 40 100k 1g
 let zmag = mag(v(i1a))
 wrdata review_ac.txt zmag
+dc iix -10.5u 10.5u 0.5u
+let vin = v(ix)
+wrdata review_rin_x.txt vin
+dc iiy -10.5u 10.5u 0.5u
+let vin = v(iy)
+wrdata review_rin_y.txt vin
 .endc
 .end

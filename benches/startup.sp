@@ -30,7 +30,13 @@ foreach bit 32 16 8 4 2 1 0
   reset
   tran 10n 2u 0 10n
   if $bit > 0
+    * A failed measure keeps its old value, so start from a value no decision can give.
+    let decision = -1
     meas tran decision find v(comp) at=0.95u
+    if decision < 0
+      echo "error: no comparator decision for bit $bit"
+      quit 1
+    end
     let half_rail = v(vddl)[0]/2
     if decision < half_rail
       set code = $trial_code

@@ -601,6 +601,16 @@ def review_records(folder, dk=0.0, edge=2.5e-6):
     write_table(folder / "review_dc.txt", iin=iin, loop=loop, pair=pair)
     frequency = np.geomspace(1e5, 1e9, 161)
     write_table(folder / "review_ac.txt", frequency=frequency, zmag=1 / np.abs(1 + 1j * frequency / 30e6))
+    write_pin(folder / "review_rin_x.txt", 12e3, 8e3)
+    write_pin(folder / "review_rin_y.txt", 9e3, 6e3)
+
+
+def write_pin(path, low, high):
+    """A pin whose resistance is low at -10 uA and high at +10 uA, quadratic between."""
+    current = np.arange(-10.5e-6, 10.6e-6, 0.5e-6)
+    slope = low + (high - low) * (current + FS) / (2 * FS)
+    voltage = 1.0 + np.concatenate(([0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(current))))
+    write_table(path, **{"i-sweep": current, "vin": voltage})
 
 
 def test_review_vertex_and_pole(tmp_path):
@@ -609,6 +619,32 @@ def test_review_vertex_and_pole(tmp_path):
     assert figures["vertex_pair_ua"] == pytest.approx(0, abs=1e-3)
     assert figures["injection_pole_mhz"] == pytest.approx(30, abs=0.3)
     assert figures["edge_ua"] == pytest.approx(2.025, abs=1e-6)
+    assert figures["input_resistance_kohm"] == pytest.approx(12, rel=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(5e3, 15e3), (15e3, 5e3)])
+def test_input_resistance_takes_the_worse_end(tmp_path, low, high):
+    write_pin(tmp_path / "pin.txt", low, high)
+    assert measure.input_resistance(tmp_path / "pin.txt") == pytest.approx(15e3, rel=0.01)
+
+
+def test_input_resistance_fails_on_a_short_sweep(tmp_path):
+    current = np.arange(-5e-6, 5.1e-6, 0.5e-6)
+    write_table(tmp_path / "pin.txt", **{"i-sweep": current, "vin": 1 + 1e4 * current})
+    with pytest.raises(MeasureError, match="straddle"):
+        measure.input_resistance(tmp_path / "pin.txt")
+
+
+def test_input_resistance_fails_on_a_falling_pin(tmp_path):
+    current = np.arange(-10.5e-6, 10.6e-6, 0.5e-6)
+    write_table(tmp_path / "pin.txt", **{"i-sweep": current, "vin": 1 - 1e4 * current})
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.input_resistance(tmp_path / "pin.txt")
+
+
+def test_input_resistance_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.input_resistance(tmp_path / "pin.txt")
 
 
 @pytest.mark.parametrize("dk", [0.1, -0.1])
@@ -618,6 +654,8 @@ def test_review_vertex_sign(tmp_path, dk):
     write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
     write_table(tmp_path / "review_ac.txt", frequency=np.geomspace(1e5, 1e9, 161),
                 zmag=1 / np.abs(1 + 1j * np.geomspace(1e5, 1e9, 161) / 30e6))
+    write_pin(tmp_path / "review_rin_x.txt", 12e3, 8e3)
+    write_pin(tmp_path / "review_rin_y.txt", 9e3, 6e3)
     assert measure.review(tmp_path)["vertex_loop_ua"] == pytest.approx(dk * 10, abs=1e-6)
 
 
@@ -628,6 +666,8 @@ def test_review_edge_takes_the_smaller_device(tmp_path):
     write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
     write_table(tmp_path / "review_ac.txt", frequency=np.geomspace(1e5, 1e9, 161),
                 zmag=1 / np.abs(1 + 1j * np.geomspace(1e5, 1e9, 161) / 30e6))
+    write_pin(tmp_path / "review_rin_x.txt", 12e3, 8e3)
+    write_pin(tmp_path / "review_rin_y.txt", 9e3, 6e3)
     assert measure.review(tmp_path)["edge_ua"] == pytest.approx(1, abs=1e-6)
     loop[0], loop[-1] = 0.5e-6, 20e-6 + 1e-6
     write_table(tmp_path / "review_dc.txt", iin=iin, loop=loop, pair=loop + loop[::-1])
