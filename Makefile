@@ -23,7 +23,10 @@ test:
 # pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
 offset-samples:
 	mkdir -p build
-	for corner in tt ss_cold; do $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; done
+	for corner in tt ss_cold; do \
+	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
+	  python3 benches/samples.py build/offset_samples_$$corner $$corner | tee -a build/offset_samples_$$corner.txt; \
+	done
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
 review:

@@ -12,4 +12,4 @@ Fix: i1a gives its 2 Idc back through a replica of the IX pin's own source and d
 
 The PMOS source of IB into M5 first went from the bias unit (W = 24, L = 4 um) to W = 48, L = 8 um for four times the area. It gave 8 % less current than the unit, so the multiplier's gain moved and the function error at the four full-scale points rose from 0.3 % to 4.2 % at tt and 7.2 % at ss_cold (transfer bench, schematic). L = 7.9 um, just inside the unit's bin, gave the same, and so did two stacks of two units in series, whose upper devices see body effect.
 
-Fix: the loops take IB from a line of their own in zw_core, a bias unit into a W = 12, L = 8 um PMOS diode that each loop copies with the same device. The line's own error is common to the four loops and leaves S1 - S2, and the long device has half the gm/I of a bias unit, so the term fell from 0.16 to 0.07 uA at ff_hot in the sensitivity budget. The function error is 1.2, 1.2 and 2.7 % at tt, ss_cold and ff_hot.
+Fix: the loops take IB from a line of their own in zw_core, a bias unit into a W = 12, L = 8 um PMOS diode that each loop copies with the same device. The line's own error is common to the four loops and leaves S1 - S2, and the long device has half the gm/I of a bias unit, so the term fell from 0.15 to 0.07 uA at ff_hot in the sensitivity budget. The function error is 1.2, 1.2 and 2.7 % at tt, ss_cold and ff_hot.
