@@ -9,5 +9,4 @@ xd VDDA VSS vbp vcp i1a i1b i2a i2b f1a f1b f2a f2b ocore zw_subtract
 xlr0 lr0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr1 vbl vcn lr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xld vbl vbl VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-cwl vbl VDDA 40f
 .ends

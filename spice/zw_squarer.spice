@@ -2,10 +2,4 @@
 .subckt zw_squarer VDDA VSS vbn vcn vbp vcp vbl ina inb fa fb
 xa VDDA VSS vbn vcn vbp vcp vbl ina sa fa zw_loop
 xb VDDA VSS vbn vcn vbp vcp vbl inb sb fb zw_loop
-
-* injection and fold nodes run to the input stage and the output copies
-cwa ina VSS 30f
-cwb inb VSS 30f
-cwfa fa VSS 20f
-cwfb fb VSS 20f
 .ends

@@ -55,8 +55,4 @@ xpo4 po d1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 ad=6.96 as=6.96 pd=48
 xqo4 ocore vcp po po sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xpo5 po d1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xqo5 ocore vcp po po sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-
-cwd1 d1 VSS 40f
-cwc vcc VSS 40f
-cwo ocore VSS 60f
 .ends
