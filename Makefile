@@ -2,7 +2,7 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer test review clean
+.PHONY: all transfer test review layout layout-png clean
 
 all: transfer
 
@@ -14,15 +14,29 @@ transfer:
 	$(SIM) startup --corner tt --samples 0 | tee build/startup_tt.txt; grep -q "offset_after_na=" build/startup_tt.txt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
-test:
+test: layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
+	signoff run signoff/zw_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
 review:
 	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done
+
+# drawn core, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/zw_core.gds
+
+build/layout/zw_core.gds: layout/zw_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/zw_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+
+# picture of the drawn core
+layout-png: build/layout/zw_core.gds
+	klayout -zz -r doc/plot_layout.py -rd gds=build/layout/zw_core.gds -rd png=doc/zw_core_layout.png
 
 clean:
 	rm -rf build
