@@ -1,4 +1,6 @@
 * zw_core alone: output at Ix = Iy = 10 uA of equivalent injection, ocore held at mid-rail
+* iout_ua is the current out of ocore into the ammeter
+.include ../spice/zw_bias.spice
 vdda vdda 0 {vdd}
 ib vdda vbn 10u
 xb vdda 0 vbn vcn vbp vcp zw_bias
@@ -18,7 +20,7 @@ vo ocore 0 {vdd/2}
 
 .control
 op
-let iout_ua = -i(vo) * 1e6
+let iout_ua = i(vo) * 1e6
 echo "iout_ua = $&iout_ua"
 .endc
 .end
