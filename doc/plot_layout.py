@@ -3,7 +3,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/zw_core.gds")
 png = globals().get("png", "doc/zw_core_layout.png")
-width = int(globals().get("width", "900"))
+width = int(globals().get("width", "1200"))
 
 # layer, fill colour, dither pattern
 STYLE = [
@@ -32,7 +32,8 @@ for (layer, datatype), colour, dither in STYLE:
     node.dither_pattern = dither
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
+box = view.cellview(0).layout().top_cell().dbbox()
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box.enlarged(2.0, 2.0))
 view.save_image(png, width, height)
