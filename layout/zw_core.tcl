@@ -28,6 +28,8 @@ set dir [file dirname [file normalize [info script]]]
 set out [file join $dir .. build layout]
 file mkdir $out
 cd $out
+# start from no cells: load would otherwise read the last run's views and draw over them
+foreach f [glob -nocomplain *.mag $top.gds] { file delete $f }
 
 # Drawing helpers
 proc g {v} { return [expr {round($v * 200) / 200.0}] }
@@ -187,7 +189,7 @@ proc tracks {} {
 # ---------------------------------------------------------------- loop block
 # One loop with its two subtractor copies; NMOS rows at the bottom (the band centre), PMOS at the top.
 load zw_core_loop
-set bw 124.0                       ;# block width
+set bw 126.0                       ;# block width
 lassign $size(m12) w12 l12 f12
 lassign $size(m8) w8 l8 f8
 
@@ -196,41 +198,25 @@ proc above {ylow w type} {
   return [expr {$ylow + 1.0 + $w + ($type eq "n" ? 1.95 : 2.145)}]
 }
 
-# N3: IB sink of M8 (nb0 nb2 under nb1 nb3, one row) and the zero resistor
-lassign $size(nb) wnb lnb fnb
-set yN3 [above -0.5 $wnb n]
-chan n3 [expr {$yN3 + 1.2}] {VSS vbn nb0 y yc}
-set st [lrange [concat [lrepeat $fnb VSS nb0 y nb0] VSS] 0 [expr {2 * $fnb}]]
-set x [mos n3 n $wnb $lnb 2.0 $yN3 $st [lrepeat [expr {2 * $fnb}] vbn] VSS]
-lassign $size(rz) wr lr
-set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $wr l $lr viagt 100 viagb 100]]
-load zw_rz; sky130::sky130_fd_pr__res_high_po_0p35_draw $p; save zw_rz; load zw_core_loop
-set rx [expr {$x + 2.0}]
-set ry [expr {$yN3 - $lr / 2.0 - 2.645}]
-box values 0 0 0 0
-getcell zw_rz child 0 0 parent [g $rx]um [g $ry]um
-term n3 y $rx [expr {$ry + $lr / 2.0 + 1.0}]
-set yb [expr {$ry - $lr / 2.0 - 1.0}]
-hwire m1 $yb $rx [expr {$rx + 1.8}] 0.3
-term n3 yc [expr {$rx + 1.8}] $yb
-term n3 VSS [expr {$rx - 0.75}] [expr {$ry + $lr / 2.0 + 2.645}]
-
-# N2: fold diode with its copy, and the two copy cascodes sharing their drain
+# N2 (band centre): fold diode with its copy, M5, and the two copy cascodes sharing their drain
 lassign $size(k) wk lk fk
-set yN2 [above $::chtop(n3) [expr {max($w12, $wk)}] n]
-chan n2 [expr {$yN2 + 1.2}] {VSS f c1 c0 out vcc}
+lassign $size(m5) w5 l5 f5
+set yN2 [above -0.5 [expr {max($w12, $wk, $w5)}] n]
+chan n2 [expr {$yN2 + 1.2}] {VSS f c1 c0 out vcc n1}
 lassign [pairs VSS [list [list f f [expr {$f12 / 2}]] [list c1 f [expr {$f12 / 2}]]]] st gt
 set x [mos n2 n $w12 $l12 2.0 $yN2 $st $gt VSS]
+lassign [simple m5 {VSS n1} n1] st gt
+set x [mos n2 n $w5 $l5 [expr {$x + 1.0}] $yN2 $st $gt VSS]
 set x [mos n2 n $wk $lk [expr {$x + 1.0}] $yN2 {c0 out c1} {vcc vcc} VSS]
 
-# N1: M12 with its copy, and M5
-lassign $size(m5) w5 l5 f5
-set yN1 [above $::chtop(n2) [expr {max($w12, $w5)}] n]
-chan n1 [expr {$yN1 + 1.2}] {VSS in c0 n1}
+# N1: M12 with its copy, and the IB sink of M8 (nb0 nb2 under nb1 nb3)
+lassign $size(nb) wnb lnb fnb
+set yN1 [above $::chtop(n2) [expr {max($w12, $wnb)}] n]
+chan n1 [expr {$yN1 + 1.2}] {VSS in c0 nb0 y vbn}
 lassign [pairs VSS [list [list in in [expr {$f12 / 2}]] [list c0 in [expr {$f12 / 2}]]]] st gt
 set x [mos n1 n $w12 $l12 2.0 $yN1 $st $gt VSS]
-lassign [simple m5 {VSS n1} n1] st gt
-set x [mos n1 n $w5 $l5 [expr {$x + 1.0}] $yN1 $st $gt VSS]
+set st [lrange [concat [lrepeat $fnb VSS nb0 y nb0] VSS] 0 [expr {2 * $fnb}]]
+set x [mos n1 n $wnb $lnb [expr {$x + 1.0}] $yN1 $st [lrepeat [expr {2 * $fnb}] vbn] VSS]
 set dnw [expr {$yN1 + 1.6}]         ;# deep n-well edge
 
 # P2: M8, M10 and the M10 copy in the well of S
@@ -244,8 +230,10 @@ lassign $size(mf) wf lf ff
 lassign $size(pb) wpb lpb
 lassign $size(ps) wps lps
 lassign $size(sf) wsf lsf
-set yP1 [above $::chtop(p2) [expr {max($wf, $wpb, $wps, $wsf)}] p]
-chan p1 [expr {$yP1 + 1.3}] {VDDA VSS s fg n1 vbl ps0 vbp vcp y}
+lassign $size(rz) wr lr
+set rh [expr {$lr / 2.0 + 2.645}]   ;# resistor ring, centre to top
+set yP1 [expr {max([above $::chtop(p2) [expr {max($wf, $wpb, $wps, $wsf)}] p], $::chtop(p2) + 1.6 + 2 * $rh)}]
+chan p1 [expr {$yP1 + 1.3}] {VDDA VSS s fg n1 vbl ps0 vbp vcp y yc}
 lassign [simple mf {VDDA s} fg] st gt
 set x [mos p1 p $wf $lf 2.0 $yP1 $st $gt VDDA]
 lassign [simple pb {VDDA n1} vbl] st gt
@@ -256,20 +244,32 @@ lassign [simple ps {ps0 fg} vcp] st gt
 set x [mos p1 p $wps $lps [expr {$x + 2.2}] $yP1 $st $gt ps0]
 lassign [simple sf {fg VSS} y] st gt
 set x [mos p1 p $wsf $lsf [expr {$x + 2.2}] $yP1 $st $gt fg]
+# zero resistor on the substrate, y at the top end
+set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $wr l $lr viagt 100 viagb 100]]
+load zw_rz; sky130::sky130_fd_pr__res_high_po_0p35_draw $p; save zw_rz; load zw_core_loop
+set rx [expr {$x + 3.0}]
+set ry [expr {$yP1 - $rh}]
+box values 0 0 0 0
+getcell zw_rz child 0 0 parent [g $rx]um [g $ry]um
+term p1 y $rx [expr {$ry + $lr / 2.0 + 1.0}]
+set yb [expr {$ry - $lr / 2.0 - 1.0}]
+hwire m1 $yb $rx [expr {$rx + 1.8}] 0.3
+term p1 yc [expr {$rx + 1.8}] $yb
+term p1 VSS [expr {$rx - 0.75}] [expr {$ry + $rh}]
 set bh [expr {$::chtop(p1) + 1.0}]  ;# block height
 
 # globals reach both block edges
-foreach {ch nets} {n3 {VSS vbn} n2 {VSS vcc} n1 {VSS} p1 {VDDA VSS vbl vbp vcp}} {
+foreach {ch nets} {n2 {VSS vcc} n1 {VSS vbn} p1 {VDDA VSS vbl vbp vcp}} {
   foreach net $nets { extent $ch $net 0.25; extent $ch $net [expr {$bw - 0.25}] }
 }
 # block nets between channels, and the loop's outer pins at the top edge
-set blkriser {y {n3 p2 p1} f {n2 p2} c0 {n1 n2} n1 {n1 p2 p1} s {p2 p1}}
+set blkriser {y {n1 p2 p1} f {n2 p2} c0 {n1 n2} n1 {n2 p2 p1} s {p2 p1}}
 set xr 30.0
 foreach {net chs} $blkriser { riser $net $xr $chs; set xr [expr {$xr + 1.0}] }
 set pinx(in) 60.0; set pinx(out) 61.0; set pinx(yc) 62.0
 riser in $pinx(in) {n1 p2} $bh
 riser out $pinx(out) {n2} $bh
-riser yc $pinx(yc) {n3} $bh
+riser yc $pinx(yc) {p1} $bh
 # keep the block's track table for the top level
 foreach key [array names trk] { set blktrk($key) $trk($key) }
 tracks
@@ -364,19 +364,8 @@ lassign $size(rc) wrc lrc
 lassign $size(rm) wrm lrm
 lassign $size(lr) wlr llr
 lassign $size(ld) wld lld
-set yR1 [above [expr {$::chtop(bot) + 3.0 + $lc}] [expr {max($wrc, $wrm, $wlr)}] n]
-chan r1 [expr {$yR1 + 1.2}] {VSS vcc rc lr0 vbl vbn vcn}
-lassign [simple rc {rc vcc} vcc] st gt
-set x [mos r1 n $wrc $lrc $xc0 $yR1 $st $gt VSS]
-lassign [simple rm {VSS rc} rc] st gt
-set x [mos r1 n $wrm $lrm [expr {$x + 1.0}] $yR1 $st $gt VSS]
-lassign [simple lr {VSS lr0} vbn] st gt
-set x [mos r1 n $wlr $llr [expr {$x + 1.0}] $yR1 $st $gt VSS]
-lassign [simple lr {lr0 vbl} vcn] st gt
-set x [mos r1 n $wlr $llr [expr {$x + 1.0}] $yR1 $st $gt VSS]
-
-set yR2 [above [expr {$::chtop(r1) + 1.5}] [expr {max($wq, $wpr, $wld)}] p]
-chan r2 [expr {$yR2 + 1.3}] {VDDA pr0 vcc vbp vcp vbl pi po d1 ocore}
+set yR2 [above [expr {$::chtop(bot) + 3.0 + $lc}] [expr {max($wq, $wpr, $wld, $wrc, $wrm, $wlr)}] p]
+chan r2 [expr {$yR2 + 1.3}] {VDDA pr0 vcc vbp vcp vbl pi po d1 ocore VSS rc lr0 vbn vcn}
 lassign [simple pr {VDDA pr0} vbp] st gt
 set x [mos r2 p $wpr $lpr $xc0 $yR2 $st $gt VDDA]
 lassign [simple pr {pr0 vcc} vcp] st gt
@@ -387,17 +376,27 @@ lassign [simple qi {pi d1} vcp] st gt
 set x [mos r2 p $wq $lq [expr {$x + 2.2}] $yR2 $st $gt pi]
 lassign [simple qi {po ocore} vcp] st gt
 set x [mos r2 p $wq $lq [expr {$x + 2.2}] $yR2 $st $gt po]
+# copy cascode line and loop IB line, NMOS on the substrate
+lassign [simple rc {rc vcc} vcc] st gt
+set x [mos r2 n $wrc $lrc [expr {$x + 2.2}] $yR2 $st $gt VSS]
+lassign [simple rm {VSS rc} rc] st gt
+set x [mos r2 n $wrm $lrm [expr {$x + 1.0}] $yR2 $st $gt VSS]
+lassign [simple lr {VSS lr0} vbn] st gt
+set x [mos r2 n $wlr $llr [expr {$x + 1.0}] $yR2 $st $gt VSS]
+lassign [simple lr {lr0 vbl} vcn] st gt
+set xend [mos r2 n $wlr $llr [expr {$x + 1.0}] $yR2 $st $gt VSS]
 
 set yR3 [above [expr {$::chtop(r2) + 1.5}] $wmi p]
 chan r3 [expr {$yR3 + 1.3}] {VDDA d1 pi po}
 lassign [pairs VDDA [list [list pi d1 [expr {$fmi / 2}]] [list po d1 [expr {$fmi / 2}]]]] st gt
-set xend [mos r3 p $wmi $lmi $xc0 $yR3 $st $gt VDDA]
-set xend [expr {max($xend, $xc0 + 4 * $chw + 2.0)}]
+set x [mos r3 p $wmi $lmi $xc0 $yR3 $st $gt VDDA]
+set xend [expr {max($xend, $x, $xc0 + 4 * $chw + 2.0)}]
+if {$::chtop(r3) + 1.5 > $ytop - 3.0 - $lc} { error "subtractor rows reach the upper capacitors" }
 
 # right column risers
 set xr [expr {$xend + 1.0}]
-foreach {net chs} {VSS {top r1} VDDA {top r2 r3} vbn {top r1} vcn {top r1} vbp {top r2} vcp {top r2}
-                   vbl {top r1 r2} vcc {top r1 r2} d1 {top bot r2 r3} ocore {top bot r2} pi {r2 r3} po {r2 r3}} {
+foreach {net chs} {VSS {top r2} VDDA {top r2 r3} vbn {top r2} vcn {top r2} vbp {top r2} vcp {top r2}
+                   vbl {top r2} vcc {top r2} d1 {top bot r2 r3} ocore {top bot r2} pi {r2 r3} po {r2 r3}} {
   riser $net $xr $chs
   set xr [expr {$xr + 1.0}]
 }
