@@ -1,8 +1,7 @@
 # zw_core layout: kit device generators wired on fixed m3 tracks
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/zw_core.tcl
 
 # Sizes: W per finger, L, fingers per device (um)
-# Totals must equal the schematic; the loop rows interleave devices in finger pairs.
+# Totals must equal the schematic. Interleaved devices go in finger pairs, so their counts are even.
 set size(m5)   {12 12 2}
 set size(m8)   {12 8 4}   ;# M8, M10 and the M10 copy, one row in one well
 set size(m12)  {4 8 4}    ;# M12 with its copy, and the fold diode with its copy
@@ -11,7 +10,7 @@ set size(pb)   {12 8 1}
 set size(nb)   {16 8 2}   ;# each of the stacked halves, nb0 nb2 and nb1 nb3
 set size(sf)   {12 1 2}
 set size(ps)   {12 4 1}
-set size(k)    {12 2 1}
+set size(k)    {12 2}     ;# copy cascodes, one finger each on a shared drain
 set size(mi)   {24 8 6}   ;# subtractor mirror, input and output interleaved
 set size(qi)   {24 4 6}
 set size(pr)   {12 4 1}
@@ -146,7 +145,6 @@ proc chan {ch y0 nets} {
     incr i
   }
   set ::chtop($ch) [expr {$y0 + ($i - 1) * $::pitch}]
-  lappend ::chans $ch
 }
 proc extent {ch net x} {
   if {![info exists ::trk($ch,$net)]} { error "no track for $net in $ch" }
@@ -183,7 +181,6 @@ proc tracks {} {
   }
   array unset ::ext
   array unset ::trk
-  set ::chans {}
 }
 
 # ---------------------------------------------------------------- loop block
@@ -199,8 +196,8 @@ proc above {ylow w type} {
 }
 
 # N2 (band centre): fold diode with its copy, M5, and the two copy cascodes sharing their drain
-lassign $size(k) wk lk fk
-lassign $size(m5) w5 l5 f5
+lassign $size(k) wk lk
+lassign $size(m5) w5 l5
 set yN2 [above -0.5 [expr {max($w12, $wk, $w5)}] n]
 chan n2 [expr {$yN2 + 1.2}] {VSS f c1 c0 out vcc n1}
 lassign [pairs VSS [list [list f f [expr {$f12 / 2}]] [list c1 f [expr {$f12 / 2}]]]] st gt
@@ -226,7 +223,7 @@ lassign [pairs s [list [list y n1 [expr {$f8 / 2}]] [list in in [expr {$f8 / 2}]
 mos p2 p $w8 $l8 2.0 $yP2 $st $gt s
 
 # P1: feed device, IB source into M5, level shift
-lassign $size(mf) wf lf ff
+lassign $size(mf) wf lf
 lassign $size(pb) wpb lpb
 lassign $size(ps) wps lps
 lassign $size(sf) wsf lsf
@@ -307,9 +304,8 @@ foreach key [array names blktrk] {
 # outer channels above and below the quad
 set ytop [expr {$bh + 1.5}]
 chan top $ytop {VSS VDDA vbn vcn vbp vcp vbl vcc d1 ocore yc1a yc2a}
-set nbot 4
-set ybot [expr {-$bh - 1.5 - ($nbot - 1) * $pitch}]
-chan bot $ybot {VSS yc1b yc2b ocore d1}
+set botnets {VSS yc1b yc2b ocore d1}
+chan bot [expr {-$bh - 1.5 - ([llength $botnets] - 1) * $pitch}] $botnets
 
 # loop pins: injection nodes are ports, fold outputs and compensation nodes run to the right column
 array set loopout {1a d1 1b d1 2a ocore 2b ocore}
@@ -358,7 +354,7 @@ foreach {loop ch} {1a top 2a top 2b bot 1b bot} {
 
 # subtractor rows between the capacitors
 lassign $size(mi) wmi lmi fmi
-lassign $size(qi) wq lq fq
+lassign $size(qi) wq lq
 lassign $size(pr) wpr lpr
 lassign $size(rc) wrc lrc
 lassign $size(rm) wrm lrm
@@ -414,5 +410,4 @@ foreach net {VDDA VSS vbn vcn vbp vcp i1a i1b i2a i2b ocore} {
 }
 save $top
 gds write $top.gds
-puts "zw_core: [box size]"
 quit -noprompt
