@@ -2,7 +2,7 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer test review clean
+.PHONY: all transfer test review crossings clean
 
 all: transfer
 
@@ -19,6 +19,19 @@ test:
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# crossing corners of the specification, run once outside CI, recorded in doc/crossings.md
+# Two ngspice processes at once, no mismatch samples; a failed run shows in build/cross_BENCH.txt
+CROSS := signoff sim benches/crossings.toml
+CROSS_CORNERS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_res_high,ss_cold_res_low,rails_hi_lo,rails_lo_hi
+CROSS_BENCHES := transfer stability ac input core trimdac steer comparator
+
+crossings:
+	mkdir -p build
+	$(CROSS) startup --corner $(CROSS_CORNERS) --samples 0 -j 2 --out build/cross_startup 2>&1 | tee build/cross_startup.txt
+	for bench in $(CROSS_BENCHES); do \
+	  $(CROSS) $$bench --corner $(CROSS_CORNERS) -j 2 --out build/cross_$$bench 2>&1 | tee build/cross_$$bench.txt; \
+	done
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
 review:

@@ -65,6 +65,7 @@ The project needs ngspice 45, Python 3 with numpy, scipy, pytest and matplotlib,
 | `make` | the whole circuit's transfer on the 11 x 11 grid and the trim search at tt, and doc/transfer.png |
 | `make test` | the measurement tests, then `signoff run signoff/zarwatt.toml`, then the pending list; this is CI (.ci/run) |
 | `make review` | the plan review's figures of one loop and the pair at each corner (benches/review.sp) |
+| `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in doc/crossings.md; about 16 minutes on two processes |
 
 ## Layout of the repository
 
