@@ -1,4 +1,7 @@
 * zarwatt review: loop and pair vertex, edge-device current, injection-node pole, input resistance
+* one loop and one squarer from their schematics; the core itself is the drawn one
+.include ../spice/zw_loop.spice
+.include ../spice/zw_squarer.spice
 vdda vdda 0 {vdd}
 ibias vdda ibs 10u
 rbias vdda ibs 10g

@@ -3,7 +3,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.xcore.xs1.xa.y xdut.xcore.xs1.xb.y xdut.xcore.xs2.xa.y xdut.xcore.xs2.xb.y
+* the drawn core's extracted nets: the schematic's xs1.xa.y is xs1_xa_y there
+save xdut.xcore.xs1_xa_y xdut.xcore.xs1_xb_y xdut.xcore.xs2_xa_y xdut.xcore.xs2_xb_y
 let n = 0
 foreach point 0 1 2 3 4
   if $point = 0
@@ -33,8 +34,8 @@ foreach point 0 1 2 3 4
   end
   reset
   tran 2n 2.5u 0 2n
-  foreach loop xs1.xa xs1.xb xs2.xa xs2.xb
-    let node = v(xdut.xcore.{$loop}.y)
+  foreach loop xs1_xa xs1_xb xs2_xa xs2_xb
+    let node = v(xdut.xcore.{$loop}_y)
     wrdata stability_{$&n}.txt node
     let n = n + 1
   end

@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading added the offset budget case at the end. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -60,13 +60,33 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 10
      - The pre-trim offset budget left out the output copies: the copies carry 2 IB at zero input, and with matching areas that keep the bandwidth, the offset sigma comes to about 0.5 uA, so the 1.26 uA trim range is only 2.4 sigma.
      - high
-     - Not fixed yet. The first transistor circuit confirms it: the pre-trim offset sigma came to 0.63, 0.76 and 0.53 uA at tt, ss_cold and ff_hot (10 samples each, start-up bench in the whole run of signoff), and one sample at ss_cold fell outside the trim range. A sensitivity budget (below) shows that the input stage and the bias lines, which the plan left out, dominate. The budget must be redone per mirror at its real current, with areas that meet the 5 MHz bandwidth and the headroom together, so that three sigma of pre-trim offset fits in 1.26 uA.
-     - offset_before_trim and offset, 10 samples at each corner; listed in signoff/pending
+     - The first transistor circuit confirmed it (0.63, 0.76 and 0.53 uA at tt, ss_cold and ff_hot, 10 samples each, one ss_cold sample outside the trim range). The output copies mirrored M12 alone, so every DC error of the injected currents passed to the output. Each loop now hands the subtractor IP + IN, one M12 copy and one M10 copy folded into an M12-sized NMOS diode, which holds no term linear in the injected current. With the matching areas of case 11 the sensitivity budget gives 0.24, 0.28 and 0.22 uA at tt, ss_cold and ff_hot.
+     - offset and offset_before_trim, 10 samples at each corner (met); the sensitivity budget at each corner and 30 samples at tt and ss_cold (below)
+   * - 11
+     - With the folded copies, the loops, their IB sources, the copies and the subtractor mirror still sum to about 0.43 uA at tt and 0.51 uA at ss_cold in a hand budget, so about 1.3 % of parts fall outside the trim range at ss_cold.
+     - high
+     - Larger matched devices where the node allows: M10, M12 and their copies at W = 48 and 16 um with L = 8 um, M5 at L = 12 um, the fold diodes and the subtractor mirror at L = 8 um, the IB sinks at four times the area. The PMOS source of IB into M5 keeps the bias unit's size but takes its gate from a long-L line of the core's own, at half the unit's gm/I; a larger source in the unit's line gave a 4 to 8 % gain error (doc/failures/ratio_across_model_bins.md). Sensitivity budget at most 0.30 uA at every corner.
+     - offset; the sensitivity budget at each corner; 30 samples at tt and ss_cold by ``make offset-samples`` (outside CI)
+   * - 12
+     - A lower Idc lowers the input diodes' gm, and the M10 copy draws each change of IP from S a second time above the loop's crossover, so the bandwidth at ff_hot falls from 8.2 MHz to about 7 MHz before extraction.
+     - medium
+     - Idc of 15 uA. The larger matched devices cost bandwidth too: 7.1 to 7.3 MHz on the schematic over the three corners, above the 6.5 MHz kept for extraction. The compensation capacitor grew for case 14's margin (doc/failures/loop_margin_folded_copy.md).
+     - bandwidth at every corner, on the extracted core once it is drawn
+   * - 13
+     - With Idc of 12 uA the input diode carries 2 uA at -10 uA, about 30 kOhm at the pin, and its pole falls near 12 MHz at ff_hot.
+     - medium
+     - Idc of 15 uA. The input stage takes 2 Idc back out of i1a through a replica of the IX source and diode, since sinks from the NMOS bias line left a ratio error that showed as nonlinearity (doc/failures/ratio_across_model_bins.md).
+     - the review bench prints input_resistance_kohm, the largest dV/dI at IX or IY at +-10 uA: 14.3, 11.5 and 17.5 kOhm at tt, ss_cold and ff_hot
+   * - 14
+     - The first circuit gives 2.29 % nonlinearity at ff_hot on the schematic, 8 % under the limit, before the drawn core.
+     - medium
+     - At most 2.0 % on the schematic at every corner. The replica sink of case 13 removed the input-stage term that dominated at ff_hot: 1.14, 0.90 and 1.63 % at tt, ss_cold and ff_hot.
+     - nonlinearity at every corner, on the extracted core once it is drawn
 
 Results of the review bench
 ---------------------------
 
-The figures that no row of the specification holds come from the review bench (benches/review.sp), run on the schematic with no mismatch by ``signoff sim signoff/zarwatt.toml review --corner tt --at temp=-40,105`` and ``--corner ss_cold,ff_hot``. The vertex is where a fitted parabola of the output against the injected current has its minimum, so a shift of 1 uA passes about 1 uA times Iy/IB/8 to the output of a lone loop.
+The figures that no row of the specification holds come from the review bench (benches/review.sp), run on the schematic with no mismatch by ``signoff sim signoff/zarwatt.toml review --corner tt --at temp=-40,105`` and ``--corner tt,ss_cold,ff_hot``, after the change to the folded copies. The vertex is where a fitted parabola of the output against the injected current has its minimum, so a shift of 1 uA passes about 1 uA times Iy/IB/8 to the output of a lone loop. The loop's output is read from an M12 copy, as before, so the vertex figures compare with the first circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -76,37 +96,43 @@ The figures that no row of the specification holds come from the review bench (b
      - Vertex, pair (uA)
      - Smaller signal-device current at 20 uA (uA)
      - Injection-node pole (MHz)
+     - Input resistance at +-10 uA (kOhm)
    * - tt, 27 C
-     - 1.10
+     - 0.62
      - 0.00
-     - 2.23
-     - 46.5
+     - 2.47
+     - 35.6
+     - 14.3
    * - tt, -40 C
-     - -0.15
+     - -0.65
      - 0.00
      - 2.45
-     - 54.9
+     - 42.3
+     - 11.4
    * - tt, 105 C
-     - 2.49
-     - 0.00
-     - 1.94
-     - 40.3
-   * - ss_cold
-     - -0.24
-     - 0.00
-     - 2.33
-     - 54.3
-   * - ff_hot
-     - 2.55
-     - 0.00
      - 2.00
-     - 40.5
+     - 0.00
+     - 2.19
+     - 30.7
+     - 17.6
+   * - ss_cold
+     - -0.57
+     - 0.00
+     - 2.34
+     - 41.9
+     - 11.5
+   * - ff_hot
+     - 1.92
+     - 0.00
+     - 2.31
+     - 30.6
+     - 17.5
 
-A lone loop moves its vertex by 1.3 to 1.4 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at ff_hot.
+A lone loop moves its vertex by about 1.3 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at every corner, and the input resistance under 20 kOhm.
 
-The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. It came to 1.87 V at tt and 2.07 V at ff_hot, where the latch's inner nodes overshoot VDDL by 0.09 V at its clock edges; the preamp's outputs stay below VDDL. The project's row v18_rating (at most 1.98 V) is therefore open at ff_hot and listed. The rail crossings (VDDA 3.6 V with VDDL 1.62 V, and 3.0 V with 1.98 V) were run on the comparator's own bench only, where the spread reached 1.69 V and 2.06 V.
+The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (doc/failures/latch_overshoot.md), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with that best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
 
-The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 10.7 nA in all.
+The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 6.5 nA in all.
 
 Offset budget from sensitivities
 --------------------------------
