@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 1
      - Loops biased at IB and fed 2(Ix +- Iy) leave one signal device exactly at cut-off at the four full-scale points; in moderate inversion it still carries about 0.4 uA, 2.4 to 3.2 % of full scale.
      - high
-     - Unit injection, so full scale uses half of each loop's range and the edge device keeps IB/4. The subtractor doubles, 2(S1 - S2). The overdrive was raised to 0.3 V after the first bench (doc/failures/edge_device_moderate_inversion.md).
+     - Unit injection, so full scale uses half of each loop's range and the edge device keeps IB/4. The subtractor took 2(S1 - S2) from two M12 copies a loop; it now takes S1 - S2 from each loop's IP + IN (case 10). The overdrive was raised to 0.3 V after the first bench (the failure note Square law lost at the edge of the loop's range).
      - nonlinearity at every corner; the review bench prints edge_ua, the smaller signal-device current at full scale
    * - 2
      - Kp/Kn of the 5 V devices moves 6 to 10 % between 27 C and either end of the range, and the kit's ss and ff corners do not move mobility; one loop passes dk*Iy to the output, about 3 % of full scale.
@@ -65,23 +65,23 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 11
      - With the folded copies, the loops, their IB sources, the copies and the subtractor mirror still sum to about 0.43 uA at tt and 0.51 uA at ss_cold in a hand budget, so about 1.3 % of parts fall outside the trim range at ss_cold.
      - high
-     - Larger matched devices where the node allows: M10, M12 and their copies at W = 48 and 16 um with L = 8 um, M5 at L = 12 um, the fold diodes and the subtractor mirror at L = 8 um, the IB sinks at four times the area. The PMOS source of IB into M5 keeps the bias unit's size but takes its gate from a long-L line of the core's own, at half the unit's gm/I; a larger source in the unit's line gave a 4 to 8 % gain error (doc/failures/ratio_across_model_bins.md). Sensitivity budget at most 0.30 uA at every corner.
+     - Larger matched devices where the node allows: M10, M12 and their copies at W = 48 and 16 um with L = 8 um, M5 at L = 12 um, the fold diodes and the subtractor mirror at L = 8 um, the IB sinks at four times the area. The PMOS source of IB into M5 keeps the bias unit's size but takes its gate from a long-L line of the core's own, at half the unit's gm/I; a larger source in the unit's line gave a 4 to 8 % gain error (the failure note Ratioed devices across the kit's model bins). Sensitivity budget at most 0.30 uA at every corner.
      - offset; the sensitivity budget at each corner; 30 samples at tt and ss_cold by ``make offset-samples`` (outside CI)
    * - 12
      - A lower Idc lowers the input diodes' gm, and the M10 copy draws each change of IP from S a second time above the loop's crossover, so the bandwidth at ff_hot falls from 8.2 MHz to about 7 MHz before extraction.
      - medium
-     - Idc of 15 uA. The larger matched devices cost bandwidth too: 7.1 to 7.3 MHz on the schematic over the three corners, above the 6.5 MHz kept for extraction. The compensation capacitor grew for case 14's margin (doc/failures/loop_margin_folded_copy.md).
-     - bandwidth at every corner, on the extracted core once it is drawn
+     - Idc of 15 uA. The larger matched devices cost bandwidth too: 7.1 to 7.3 MHz on the schematic over the three corners, above the 6.5 MHz kept for extraction, and 6.60 to 6.76 MHz with the drawn core extracted. The compensation capacitor grew for the loop's margin (the failure note Loop phase margin with the folded M10 copy).
+     - bandwidth at every corner, with the drawn core extracted
    * - 13
      - With Idc of 12 uA the input diode carries 2 uA at -10 uA, about 30 kOhm at the pin, and its pole falls near 12 MHz at ff_hot.
      - medium
-     - Idc of 15 uA. The input stage takes 2 Idc back out of i1a through a replica of the IX source and diode, since sinks from the NMOS bias line left a ratio error that showed as nonlinearity (doc/failures/ratio_across_model_bins.md).
+     - Idc of 15 uA. The input stage takes 2 Idc back out of i1a through a replica of the IX source and diode, since sinks from the NMOS bias line left a ratio error that showed as nonlinearity (the failure note Ratioed devices across the kit's model bins).
      - the review bench prints input_resistance_kohm, the largest dV/dI at IX or IY at +-10 uA: 14.3, 11.5 and 17.5 kOhm at tt, ss_cold and ff_hot
    * - 14
      - The first circuit gives 2.29 % nonlinearity at ff_hot on the schematic, 8 % under the limit, before the drawn core.
      - medium
-     - At most 2.0 % on the schematic at every corner. The replica sink of case 13 removed the input-stage term that dominated at ff_hot: 1.14, 0.90 and 1.63 % at tt, ss_cold and ff_hot.
-     - nonlinearity at every corner, on the extracted core once it is drawn
+     - At most 2.0 % on the schematic at every corner. The replica sink of case 13 removed the input-stage term that dominated at ff_hot: 1.14, 0.90 and 1.63 % at tt, ss_cold and ff_hot on the schematic, and 1.16, 0.91 and 1.61 % with the drawn core extracted.
+     - nonlinearity at every corner, with the drawn core extracted
 
 Results of the review bench
 ---------------------------
@@ -130,31 +130,39 @@ The figures that no row of the specification holds come from the review bench (b
 
 A lone loop moves its vertex by about 1.3 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at every corner, and the input resistance under 20 kOhm.
 
-The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (doc/failures/latch_overshoot.md), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with that best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
+The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (the failure note Latch overshoot), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with that best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
 
 The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 6.5 nA in all.
 
 Offset budget from sensitivities
 --------------------------------
 
-The pre-trim offset was budgeted per device from DC sensitivities. ``signoff sim benches/blocks/blocks.toml sens --corner CORNER`` runs ngspice's ``.sens`` on the output current of the input stage and core at zero input, with ocore held at mid-rail, and ``python3 benches/offset_budget.py SENS_FILE benches/blocks/sens.sp spice/*.spice`` weighs each device's vth0 sensitivity by the kit's threshold spread (sw_mm_vth0 over the square root of W L) and adds them in quadrature. Note that ``.sens`` perturbs every model parameter, and some perturbations (of the channel-length offset) end in a fatal message, so signoff reports the run as failed; the vth0 lines that the budget reads are written all the same.
+The pre-trim offset is budgeted per device from DC sensitivities. ``signoff sim benches/blocks/blocks.toml sens --corner CORNER`` runs ngspice's ``.sens`` on the output current of the input stage and core at zero input, with ocore held at mid-rail, and ``python3 benches/offset_budget.py SENS_FILE benches/blocks/sens.sp spice/*.spice`` weighs each device's vth0 sensitivity by the kit's threshold spread (sw_mm_vth0 over the square root of W L) and adds them in quadrature. Note that ``.sens`` perturbs every model parameter, and some perturbations (of the channel-length offset) end in a fatal message, so signoff reports the run as failed; the vth0 lines that the budget reads are written all the same. Both budgets below are of the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sigma from sensitivities (nA)
-     - Sigma of 10 mismatch samples (nA)
+     - First circuit, sensitivities (nA)
+     - First circuit, 10 samples (nA)
+     - Folded copies, sensitivities (nA)
+     - Folded copies, 30 samples (nA)
    * - tt
      - 860
      - 631
+     - 242
+     - 269 (mean 22, worst 614)
    * - ss_cold
      - 1040
      - 759
+     - 282
+     - 304 (mean 18, worst 657)
    * - ff_hot
      - 723
      - 531
+     - 216
+     - not run
 
-The sensitivity figure runs about 1.35 times the sampled one at every corner; the cause has not been found. Both are well above the 420 nA at which three sigma fits in the 1.26 uA trim range. At tt the largest groups are the input stage's NMOS and PMOS copies (about 0.3 uA each for X and Y), the PMOS reference of the bias (0.29 uA) and its NMOS feed (0.27 uA), the subtractor's PMOS mirror (0.16 uA a side), the input stage's 2 Idc sources (0.13 to 0.15 uA), and each loop (0.11 uA).
+The samples come from ``make offset-samples``, the start-up bench with 30 fixed-seed mismatch samples at tt and at ss_cold, summarised by benches/samples.py (the sigma is of the signed offset). The first circuit's sensitivity figure ran about 1.35 times its ten samples. The budget itself was checked against a few hundred samples of the same circuit and agrees within 1 %; the ten seeds that signoff uses happen to draw about 0.74 of the true sigma, the same at every corner because the draws repeat (the failure note Offset budget 1.35 times the sampled sigma). With 30 samples the two agree within 11 %, inside the spread expected of a 30-sample sigma.
 
-The input stage matters because the output copies mirror M12, whose current is IB + Iin/2 + IO. The signal half of Iin cancels between the two loops of a pair, but any DC error in the injected currents passes to the output. The plan's offset budget counted the loops and the subtractor only. Taking each loop's IP as well (from the feed device) would cancel Iin, but the feed follows only within the loop's bandwidth. This is the open item offset_budget in signoff/pending.
+With the folded copies, the budget meets the 0.30 uA target at every corner. The 30 samples give 0.269 uA at tt and 0.304 uA at ss_cold, just above the 0.30 uA target there and inside the 0.35 uA bound, at which 3.6 sigma fits the trim range. At 0.304 uA three sigma is 0.91 uA, and the worst of the 30 samples at ss_cold, 0.66 uA, lies well inside the 1.26 uA trim range. The largest groups are now the subtractor's PMOS mirror (0.07 to 0.09 uA a side), the M12 and fold copies (0.05 to 0.07 uA each), the four loops (0.04 to 0.06 uA each) and the fold diodes; the input stage and the bias lines fell to a few nA each, since a DC error of the injected currents now reaches the output only as e^2/(8 IB).

@@ -4,12 +4,15 @@ zarwatt is a four-quadrant current-mode multiplier for SKY130 that gives Iout = 
 
 The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every loop device has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order loop error.
 
+Each loop hands the subtractor the sum of its two signal-device currents, IP + IN, from one copy of M12 and one copy of M10. The M10 copy is a PMOS from the loop's node S with its gate on the injection node, folded down into an NMOS diode sized like M12, because S sits above VMID at the fast hot corner. The sum holds no term linear in the injected current, so a DC error e of the input stage reaches the output only as e^2/(8 IB) at zero input, and the offset before trim is set by the loops, their copies and the subtractor mirror.
+
 ## Block diagram
 
 ```
  IBIAS --[zw_bias]-- vbn vcn vbp vcp to every block
  IX, IY --[zw_input]-- +-(Ix+Iy) --[zw_core: squarer 1 (two zw_loop)]--+
-                      +-(Ix-Iy) --[         squarer 2 (two zw_loop)]--+--[zw_subtract, 2(S1-S2)]-- ocore
+                      +-(Ix-Iy) --[         squarer 2 (two zw_loop)]--+--[zw_subtract, S1-S2]-- ocore
+              each zw_loop gives IP + IN: an M12 copy and an M10 copy folded into an NMOS diode
  trim[5:0], half --[zw_lshift x7]--[zw_trimdac, (code-31.5) x 40 nA]------------------------------ ocore
  cal --[zw_lshift]--[zw_steer]-- ocore to IOUT (run) or to sense, 50 kOhm to VMID (calibration)
  sense, VMID --[zw_preamp, loads to VDDL]--[zw_latch, StrongARM]-- comp
@@ -32,47 +35,59 @@ zw_analog (spice/zw_analog.spice) holds every analog block and takes trim[5:0], 
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from one whole run of `signoff run signoff/zarwatt.toml`, as CI runs it. The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low). The transfer, linearity and start-up benches trim the part first; the first two take the code that best nulls the offset they read at zero input, the start-up bench runs the six-bit search on the comparator.
+Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml`, as CI runs it. The core (zw_core: both squarers and the subtractor) is drawn and simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low). The transfer, linearity and start-up benches trim the part first; the first two take the code that best nulls the offset they read at zero input, the start-up bench runs the six-bit search on the comparator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function, error at the four full-scale points | at most 10 % | 0.72 % | 2.53 % | 2.81 % | transfer |
-| nonlinearity | at most 2.5 % | 1.62 % | 1.03 % | 2.29 % | linearity |
-| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 1.70 % | 1.12 % | 3.86 % | step |
-| offset after calibration, worst of 10 samples | at most 150 nA | 62 nA | 422 nA | 17 nA | startup |
-| offset before trim, 10 samples | reported | 58 to 1307 nA | 20 to 1650 nA | 35 to 1027 nA | startup |
-| noise, 1 kHz to 1 MHz | at most 25 nA rms | 11.5 nA | 11.8 nA | 11.3 nA | noise |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 8.43 MHz | 8.70 MHz | 8.22 MHz | ac |
-| power, both rails, worst input | at most 2.0 mW | 1.89 mW | | | power |
-| headroom margin | at least 0 mV | 789 mV | 474 mV | 985 mV | headroom |
-| stability, worst loop and input | at least 45 deg | 60.0 deg | 66.4 deg | 53.2 deg | stability |
+| function, error at the four full-scale points | at most 10 % | 1.03 % | 4.14 % | 1.91 % | transfer |
+| nonlinearity | at most 2.5 % | 1.16 % | 0.91 % | 1.61 % | linearity |
+| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.73 % | 2.78 % | 3.75 % | step |
+| offset after calibration, worst of 10 samples | at most 150 nA | 43 nA | 48 nA | 50 nA | startup |
+| offset before trim, 10 samples | reported | 2 to 360 nA | 2 to 406 nA | 1 to 323 nA | startup |
+| noise, 1 kHz to 1 MHz | at most 25 nA rms | 6.5 nA | 6.3 nA | 6.7 nA | noise |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.65 MHz | 6.60 MHz | 6.76 MHz | ac |
+| power, both rails, worst input | at most 2.0 mW | 1.88 mW | | | power |
+| headroom margin | at least 0 mV | 1085 mV | 566 mV | 1657 mV | headroom |
+| stability, worst loop and input | at least 45 deg | 63.1 deg | 68.9 deg | 57.0 deg | stability |
 | calibration time | at most 12 us | not measured: no start-up logic yet | | | startup |
-| 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.87 V | 1.66 V | 2.07 V | startup |
+| 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.82 V | 1.65 V | 2.02 V | startup |
 
-At ss_cold one sample of ten starts 1.65 uA off, beyond the 1.26 uA trim range, and ends at code 63 with 422 nA. The latch's inner nodes overshoot VDDL at its clock edges at ff_hot. Both are open, as are the start-up logic, the model, the drawn core and the planted faults; signoff/pending lists each with its reason, and CI prints it.
+The offset before trim was also run with 30 samples at tt and ss_cold (`make offset-samples`, outside CI, schematic core): sigma 0.27 and 0.30 uA, worst sample 0.61 and 0.66 uA, against the 1.26 uA trim range. The sensitivity budget of the schematic gives 0.24, 0.28 and 0.22 uA at tt, ss_cold and ff_hot (the plan review, section Offset budget from sensitivities).
+
+The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that fails the project's row v18_rating after three recorded attempts. It is listed, as are the start-up logic and the model; signoff/pending gives each open item with its reason, and CI prints it. The crossings of the specification's ranges (the note Crossing corners) were run once on the schematic; they miss only that row, at the three crossings with VDDL at 1.98 V.
+
+The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC clean in KLayout's deck and Magic's full rules, LVS match, 83,193 um2. Its four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, the NMOS halves of all four in one deep n-well band, each loop's M8, M10 and M10 copy in an n-well tied to its own S, and every matched row closed by dummies.
+
+![The drawn core](doc/zw_core_layout.png)
 
 The transfer curve below comes from the linearity bench at tt (`make`).
 
 ![Four-quadrant transfer at tt](doc/transfer.png)
 
+Two faults are planted in copies of the project, and signoff must catch each: a slip in the input stage (a copy's cascode gate on the wrong bias line, tests/faults/input_cascode_gate.patch), which the function row catches at every corner, and a slip in the core's layout (each loop's PMOS well tied to VDDA, tests/faults/loop_well_on_vdda.patch), which LVS catches.
+
 
 ## Tools
 
-The project needs ngspice 45, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool, which judges every row of the specification over corners and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the layout), KLayout (the layout picture), Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool, which judges every row of the specification over corners and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | the whole circuit's transfer on the 11 x 11 grid and the trim search at tt, and doc/transfer.png |
-| `make test` | the measurement tests, then `signoff run signoff/zarwatt.toml`, then the pending list; this is CI (.ci/run) |
+| `make` | the drawn core's GDS, the whole circuit's transfer on the 11 x 11 grid and the trim search at tt, and doc/transfer.png |
+| `make layout` | build/layout/zw_core.gds from layout/zw_core.tcl |
+| `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |
+| `make test` | the layout, the measurement tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, then the pending list; this is CI (.ci/run), about 9 minutes on 8 cores |
+| `make offset-samples` | the start-up bench with 30 mismatch samples at tt and ss_cold, and the mean, sigma and worst of the offset before trim; outside CI |
 | `make review` | the plan review's figures of one loop and the pair at each corner (benches/review.sp) |
-| `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in doc/crossings.md; about 16 minutes on two processes |
+| `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in the note Crossing corners; about 16 minutes on two processes |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| layout/ | the Magic script that draws zw_core from the kit's device generators |
 | benches/ | the plain ngspice decks that signoff runs, their shared fixture, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
 | doc/ | the plan review, a note on each design failure met, plots |
-| tests/ | tests of the measurement module; tests/cases/ holds inputs written here |
+| tests/ | tests of the measurement scripts; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
