@@ -7,7 +7,7 @@ SIM := signoff sim $(CONFIG)
 all: layout transfer
 
 # four-quadrant transfer on the 11 x 11 grid, the trim search, and the transfer plot
-transfer:
+transfer: layout
 	$(SIM) linearity --corner tt
 	@# calibration_time stays unmeasured until the start-up logic exists, so judge the printed figures
 	mkdir -p build
@@ -22,7 +22,7 @@ test: layout
 	@cat signoff/pending
 
 # pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
-offset-samples:
+offset-samples: layout
 	mkdir -p build
 	for corner in tt ss_cold; do \
 	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
@@ -34,7 +34,7 @@ CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_res_high,ss_cold_res_low,rails_hi_lo,rails_lo_hi
 CROSS_BENCHES := transfer stability ac input core trimdac steer comparator
 
-crossings:
+crossings: layout
 	mkdir -p build
 	$(CROSS) startup --corner $(CROSS_CORNERS) --samples 0 -j 2 --out build/cross_startup 2>&1 | tee build/cross_startup.txt
 	for bench in $(CROSS_BENCHES); do \
@@ -42,7 +42,7 @@ crossings:
 	done
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
-review:
+review: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done
 
 # drawn core, from the kit's device generators

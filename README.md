@@ -54,7 +54,7 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 
 The offset before trim was also run with 30 samples at tt and ss_cold (`make offset-samples`, outside CI, schematic core): sigma 0.27 and 0.30 uA, worst sample 0.61 and 0.66 uA, against the 1.26 uA trim range. The sensitivity budget of the schematic gives 0.24, 0.28 and 0.22 uA at tt, ss_cold and ff_hot (the plan review, section Offset budget from sensitivities).
 
-The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that fails the project's row v18_rating after three recorded attempts. It is listed, as are the start-up logic and the model; signoff/pending gives each open item with its reason, and CI prints it. The crossings of the specification's ranges (the note Crossing corners) were run once on the schematic; they miss only that row, at the three crossings with VDDL at 1.98 V.
+The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that fails the project's row v18_rating after three recorded attempts. It is listed, as are the start-up logic and the model; signoff/pending gives each open item with its reason, and CI prints it. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI, the whole-circuit benches with the drawn core extracted and the block benches on the schematic; they miss only that row, at the three crossings with VDDL at 1.98 V.
 
 The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC clean in KLayout's deck and Magic's full rules, LVS match, 83,193 um2. Its four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, the NMOS halves of all four in one deep n-well band, each loop's M8, M10 and M10 copy in an n-well tied to its own S, and every matched row closed by dummies.
 
@@ -79,7 +79,7 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | `make test` | the layout, the measurement tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, then the pending list; this is CI (.ci/run), about 9 minutes on 8 cores |
 | `make offset-samples` | the start-up bench with 30 mismatch samples at tt and ss_cold, and the mean, sigma and worst of the offset before trim; outside CI |
 | `make review` | the plan review's figures of one loop and the pair at each corner (benches/review.sp) |
-| `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in the note Crossing corners; about 16 minutes on two processes |
+| `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in the note Crossing corners; about 16 minutes on two processes, builds the layout first |
 
 ## Layout of the repository
 

@@ -2,7 +2,7 @@
 
 The specification asks, before the corners count as closed, for each block's shortest bench to be run once outside CI at the crossings that its ranges allow (zarwatt specification; zarwatt architecture, section Verification). The crossings below hold process, supply and temperature against each other beyond the three sign-off corners. Each was run with the whole circuit's transfer, start-up, stability and ac benches and with the block benches of the input stage, the core, the trim DAC, the steering switches and the comparator.
 
-Every figure here comes from the schematic (no layout), without mismatch, from one run of `make crossings`, which calls `signoff sim benches/crossings.toml BENCH --corner CROSSINGS -j 2 --out build/cross_BENCH` for each bench (`--samples 0` for the start-up bench). The run took 15 min 45 s of wall time on two ngspice processes, 29 CPU minutes.
+Every figure here comes without mismatch from `make crossings`, which calls `signoff sim benches/crossings.toml BENCH --corner CROSSINGS -j 2 --out build/cross_BENCH` for each bench (`--samples 0` for the start-up bench). The whole-circuit table is from a run with the drawn core extracted from its layout (as in sign-off) and every other block as its schematic: the start-up, transfer, stability and ac benches at `-j 6`, 3 min 52 s of wall time. The block tables are from an earlier run of every bench on the schematic core, 15 min 45 s on two processes; of those, only the core bench holds the core.
 
 ## Crossings
 
@@ -26,17 +26,17 @@ The limits are those of the specification's rows: function error at most 10 %, o
 
 | Crossing | Function error (%) | Offset before trim (nA) | Offset after trim (nA) | Trim code | 1.8 V stress, start-up (V) | Phase margin (deg) | Bandwidth (MHz) |
 |---|---|---|---|---|---|---|---|
-| ss_hot_3v0 | 1.95 pass | 23 | 17 pass | 31 | 1.642 pass | 65.2 pass | 6.73 pass |
-| ff_cold_3v6 | 0.40 pass | 36 | 4 pass | 31 | 2.041 **miss** | 68.6 pass | 7.83 pass |
-| ff_hot_3v0 | 1.90 pass | 26 | 14 pass | 31 | 1.642 pass | 65.3 pass | 6.81 pass |
-| sf_cold | 1.96 pass | 22 | 18 pass | 31 | 1.821 pass | 68.3 pass | 7.60 pass |
-| sf_hot | 2.05 pass | 25 | 15 pass | 31 | 1.823 pass | 65.2 pass | 6.70 pass |
-| fs_cold | 0.97 pass | 26 | 14 pass | 31 | 1.825 pass | 68.8 pass | 7.91 pass |
-| fs_hot | 2.60 pass | 29 | 11 pass | 31 | 1.824 pass | 65.3 pass | 6.94 pass |
-| ff_hot_res_high | 2.71 pass | 31 | 10 pass | 31 | 2.005 **miss** | 68.6 pass | 6.54 pass |
-| ss_cold_res_low | 1.16 pass | 20 | 20 pass | 32 | 1.671 pass | 64.3 pass | 7.99 pass |
-| rails_hi_lo | 1.66 pass | 27 | 13 pass | 31 | 1.641 pass | 66.8 pass | 7.24 pass |
-| rails_lo_hi | 0.77 pass | 23 | 18 pass | 31 | 2.006 **miss** | 66.8 pass | 7.15 pass |
+| ss_hot_3v0 | 0.84 pass | 23 | 17 pass | 31 | 1.640 pass | 61.4 pass | 6.17 pass |
+| ff_cold_3v6 | 1.86 pass | 36 | 4 pass | 31 | 2.041 **miss** | 65.2 pass | 7.23 pass |
+| ff_hot_3v0 | 1.07 pass | 26 | 14 pass | 31 | 1.642 pass | 61.5 pass | 6.27 pass |
+| sf_cold | 3.31 pass | 22 | 18 pass | 31 | 1.820 pass | 64.9 pass | 7.02 pass |
+| sf_hot | 1.23 pass | 25 | 16 pass | 31 | 1.823 pass | 61.4 pass | 6.15 pass |
+| fs_cold | 2.45 pass | 25 | 14 pass | 31 | 1.825 pass | 65.4 pass | 7.28 pass |
+| fs_hot | 0.33 pass | 28 | 12 pass | 31 | 1.823 pass | 61.4 pass | 6.37 pass |
+| ff_hot_res_high | 1.91 pass | 30 | 10 pass | 31 | 2.004 **miss** | 65.1 pass | 6.01 pass |
+| ss_cold_res_low | 4.15 pass | 20 | 20 pass | 32 | 1.671 pass | 59.1 pass | 7.36 pass |
+| rails_hi_lo | 0.57 pass | 27 | 13 pass | 31 | 1.648 pass | 63.1 pass | 6.68 pass |
+| rails_lo_hi | 1.58 pass | 22 | 18 pass | 31 | 2.006 **miss** | 63.2 pass | 6.59 pass |
 
 At ss_cold_res_low the search ends at code 32 with +20 nA, where the other crossings end at 31. Code 31 would leave about -20 nA, so the two codes are half an LSB either side and the choice is a tie.
 
