@@ -1,30 +1,7 @@
-* zarwatt fixture: supplies, the sources with their impedances, the run load
+* zarwatt fixture: zw_analog with its trim code and controls from the bench
 .include ../spice/zw_analog.spice
-* gear: trapezoidal leaves false gate currents of tens of nA after 5 V gate edges
-.option method=gear
-.param ix=0 iy=0 diy=0 acy=0 code=32 calv=0 halfv=0 clkon=0 vtop={vdd}
-
-* supplies
-vdda vdda 0 {vtop}
-vddl vddl 0 {vddl}
-
-* IBIAS from a cascoded source, 10 GOhm
-ibias vdda ibs 10u
-rbias vdda ibs 10g
-vmb ibs ibias 0
-
-* VMID from an outside buffer at half of VDDA, 200 Ohm
-emid mid0 0 vdda 0 0.5
-rmid mid0 vmid 200
-cmid vmid 0 10p
-
-* inputs, positive into the pin, 10 GOhm sources, ammeters at the pins
-iix 0 ixs {ix}
-rix ixs 0 10g
-vmx ixs ix 0
-iiy 0 iys dc {iy} ac {acy} pulse({iy} {iy+diy} 1u 20n 20n 1 2)
-riy iys 0 10g
-vmy iys iy 0
+.include sources.sp
+.param code=32 calv=0 halfv=0 clkon=0
 
 * trim code and controls from VDDL logic drivers, 500 Ohm
 vt0 t0d 0 {vddl*(floor(code/1)-2*floor(code/2))}
@@ -53,8 +30,3 @@ ccomp comp 0 5f
 .ic v(xdut.xlatch.q)=0
 
 xdut vdda vddl 0 ibias ix iy vmid iout trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp zw_analog
-
-* run load: 2 kOhm res_high_po and 1 pF MIM to VMID, ammeter in series
-vmeas iout iol 0
-xrl iol vmid 0 sky130_fd_pr__res_high_po w=1 l=5.0
-xcl iout vmid sky130_fd_pr__cap_mim_m3_1 w=22 l=22

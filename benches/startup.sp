@@ -1,67 +1,87 @@
-* zarwatt start-up: offset before trim, the six-bit search on the comparator, offset after trim
-.include fixture.sp
+* zarwatt start-up: offset in reset, calibration by zw_sar, offset after trim
+.include ../spice/zarwatt.spice
+.include sources.sp
+.model zw_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/zw_sar.vvp"]
+
+* 1 MHz clock, rising at each whole microsecond, 2 ns edges from a 500 Ohm pin driver
+vclk clkd 0 pulse(0 {vddl} 1u 2n 2n 498n 1u)
+rclk clkd clk 500
+* reset released 50 ns after a rising edge, the slowest alignment for the synchroniser
+vrst rstd 0 pwl(0 0 2.05u 0 2.052u {vddl})
+rrst rstd rst_n 500
+
+* output latch from a known state: a failed operating point leaves it metastable
+.ic v(xdut.xanalog.xlatch.q)=0
+
+xdut vdda vddl 0 ibias ix iy vmid iout clk rst_n done saturated zarwatt vddl={vddl}
+cdone done 0 10f
+csat saturated 0 10f
+
 .control
-* offset at the reset code, run mode
-alterparam code=32
-reset
-tran 10n 2u 0 10n
+set wr_singlescale
+set wr_vecnames
+save i(vmeas) v(xdut.xanalog.sense) v(vmid) v(clk) v(rst_n) v(done) v(saturated) v(vddl)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
++ v(xdut.cmp_clk) v(xdut.comp) v(xdut.xanalog.outp) v(xdut.xanalog.outm)
++ v(xdut.xanalog.xlatch.ck) v(xdut.xanalog.xlatch.ckb) v(xdut.xanalog.xlatch.gp) v(xdut.xanalog.xlatch.gm)
++ v(xdut.xanalog.xlatch.tail) v(xdut.xanalog.xlatch.di1) v(xdut.xanalog.xlatch.di2)
++ v(xdut.xanalog.xlatch.a1) v(xdut.xanalog.xlatch.a2) v(xdut.xanalog.xlatch.b1) v(xdut.xanalog.xlatch.b2)
++ v(xdut.xanalog.xlatch.q) v(xdut.xanalog.xlatch.qb)
+tran 10n 16u 0 10n
+
+* offset in reset: code 100000, output on IOUT
 meas tran before avg i(vmeas) from=1.5u to=2u
-let offset = abs(before)*1e9
-set offset_before = "$&offset"
-set v18 = 0
 
-* Six trials, then the trimmed run (bit 0). Each trial starts settled at its code, and the comparator
-* fires 0.5 us in; the bit stays while sense is below VMID.
-set code = 0
-foreach bit 32 16 8 4 2 1 0
-  if $bit > 0
-    let trial = $code + $bit
-    set trial_code = "$&trial"
-    alterparam code=$trial_code
-    alterparam calv=1
-    alterparam halfv=1
-    alterparam clkon=1
-  else
-    alterparam code=$code
-    alterparam calv=0
-    alterparam halfv=0
-    alterparam clkon=0
-  end
-  reset
-  tran 10n 2u 0 10n
-  if $bit > 0
-    * A failed measure keeps its old value, so start from a value no decision can give.
-    let decision = -1
-    meas tran decision find v(comp) at=0.95u
-    if decision < 0
-      echo "error: no comparator decision for bit $bit"
-      quit 1
-    end
-    let half_rail = v(vddl)[0]/2
-    if decision < half_rail
-      set code = $trial_code
-    end
-  else
-    meas tran after avg i(vmeas) from=1.5u to=2u
-  end
+* calibration time, reset release to done
+let half_rail = v(vddl)[0]/2
+meas tran released when v(rst_n)=half_rail rise=1
+meas tran finished when v(done)=half_rail rise=1
+let cal_time_us = (finished - released)*1e6
 
-  * 1.8 V device stress: widest spread among the latch's nets at any instant
-  let hi = v(vddl)
-  let lo = 0*v(vddl)
-  foreach net cmp_clk comp xdut.outp xdut.outm xdut.xlatch.ck xdut.xlatch.ckb xdut.xlatch.gp xdut.xlatch.gm xdut.xlatch.tail xdut.xlatch.di1 xdut.xlatch.di2 xdut.xlatch.a1 xdut.xlatch.a2 xdut.xlatch.b1 xdut.xlatch.b2 xdut.xlatch.q xdut.xlatch.qb
-    let hi = (hi + v($net) + abs(hi - v($net)))/2
-    let lo = (lo + v($net) - abs(lo - v($net)))/2
+* offset after trim, from 1.5 us after done
+let settle_from = finished + 1.5u
+let settle_to = finished + 2u
+meas tran after avg i(vmeas) from=settle_from to=settle_to
+
+* trim code and saturation flag at the end
+let trim_code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  if v(xdut.trim$bit)[length(v(vddl))-1] gt half_rail
+    let trim_code = trim_code + weight
   end
-  let spread = vecmax(hi - lo)
-  if spread > $v18
-    set v18 = "$&spread"
-  end
+  let weight = 2*weight
+end
+let saturated_flag = 0
+if v(saturated)[length(v(vddl))-1] gt half_rail
+  let saturated_flag = 1
 end
 
-let offset_before_na = $offset_before
+* 1.8 V device stress: widest spread among the latch's nets at any instant
+let hi = v(vddl)
+let lo = 0*v(vddl)
+foreach net xdut.cmp_clk xdut.comp xdut.xanalog.outp xdut.xanalog.outm xdut.xanalog.xlatch.ck xdut.xanalog.xlatch.ckb xdut.xanalog.xlatch.gp xdut.xanalog.xlatch.gm xdut.xanalog.xlatch.tail xdut.xanalog.xlatch.di1 xdut.xanalog.xlatch.di2 xdut.xanalog.xlatch.a1 xdut.xanalog.xlatch.a2 xdut.xanalog.xlatch.b1 xdut.xanalog.xlatch.b2 xdut.xanalog.xlatch.q xdut.xanalog.xlatch.qb
+  let hi = (hi + v($net) + abs(hi - v($net)))/2
+  let lo = (lo + v($net) - abs(lo - v($net)))/2
+end
+let max_v18_v = vecmax(hi - lo)
+
+let offset_before_na = abs(before)*1e9
 let offset_after_na = abs(after)*1e9
-let trim_code = $code
-let max_v18_v = $v18
-print offset_before_na offset_after_na trim_code max_v18_v
+* waveforms for the calibration plot
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let code = code + weight*(v(xdut.trim$bit) gt half_rail)
+  let weight = 2*weight
+end
+let sense_mv = (v(xdut.xanalog.sense) - v(vmid))*1e3
+let iout = i(vmeas)
+let comparator_clock = v(xdut.cmp_clk)
+let decision = v(xdut.comp)
+let done_level = v(done)
+wrdata startup.txt code sense_mv comparator_clock decision done_level iout
+
+print cal_time_us offset_before_na offset_after_na trim_code saturated_flag max_v18_v
 .endc
 .end
