@@ -60,3 +60,41 @@ layout-png: build/layout/zw_core.gds
 
 clean:
 	rm -rf build
+
+# zw_sar: routed netlist from the flow, its d_cosim builds and the lock-step run against the RTL
+SAR_NETLIST := build/flow/results/sky130hd/zw_sar/base/6_final.v
+SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# the kit's functional models; UNIT_DELAY gives each flop a 1 ns clock-to-output
+SC_MODELS := -DFUNCTIONAL '-DUNIT_DELAY=\#1' $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+
+.PHONY: flow sar sar-rtl sar-lockstep
+
+flow:
+	sh flow/run.sh
+
+$(SAR_NETLIST): rtl/zw_sar.sv flow/config.mk flow/zw_sar.sdc flow/corner_slack.tcl flow/run.sh
+	sh flow/run.sh
+
+sar: build/sar/zw_sar.vvp
+
+sar-rtl: build/sar/zw_sar_rtl.vvp
+
+build/sar/zw_sar.vvp: benches/zw_sar_cosim.sv $(SAR_NETLIST)
+	mkdir -p build/sar
+	iverilog -g2012 $(SC_MODELS) -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv $(SAR_NETLIST)
+
+build/sar/zw_sar_rtl.vvp: benches/zw_sar_cosim.sv rtl/zw_sar.sv
+	mkdir -p build/sar
+	iverilog -g2012 -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv rtl/zw_sar.sv
+
+# generated: the routed netlist with its module renamed, so that the RTL can stand beside it
+build/sar/zw_sar_gates.v: $(SAR_NETLIST)
+	mkdir -p build/sar
+	sed '0,/^module zw_sar /s//module zw_sar_gates /' $< > $@
+	grep -q '^module zw_sar_gates ' $@
+
+sar-lockstep: build/sar/zw_sar_gates.v benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv
+	iverilog -g2012 $(SC_MODELS) -s zw_sar_lockstep -o build/sar/lockstep.vvp \
+	  benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv build/sar/zw_sar_gates.v
+	vvp -n build/sar/lockstep.vvp > build/sar/lockstep.txt; status=$$?; cat build/sar/lockstep.txt; test $$status -eq 0
+	grep -q '^mismatches = 0$$' build/sar/lockstep.txt

@@ -81,6 +81,27 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | `make review` | the plan review's figures of one loop and the pair at each corner (benches/review.sp) |
 | `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in the note Crossing corners; about 16 minutes on two processes, builds the layout first |
 
+## Start-up logic through the flow
+
+zw_sar goes through ORFS's stock flow on sky130hd (flow/config.mk, flow/zw_sar.sdc), timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate on cells and nets, early and late. It needs ORFS under FLOW_HOME, with OpenROAD, Yosys and KLayout on the PATH, and Icarus Verilog 13. No file of the kit matches VDDL exactly: 1.60 V lies below its 1.62 V minimum, and 1.95 V is the kit's highest. The clock is 1 MHz. comp is constrained from the falling edge that fires the comparator, with 300 ns for its decision; trim, cal, half, done and saturated must stand 50 ns after the rising edge, and cmp_clk's enable 20 ns before the falling edge. rst_n is asynchronous into the two-flop synchroniser, bounded to 20 ns with no hold check.
+
+`sh flow/run.sh` runs the flow afresh under build/flow and prints the worst setup and hold slack over both corners, from the final session's report of each corner (checked against the flow's own worst-slack metrics), and the detailed router's violations; it is the bench flow in signoff/zarwatt.toml. One run of `signoff sim signoff/zarwatt.toml flow` took 71 s of wall time and 90 s of CPU, with two threads:
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| setup_slack | at least 0 ns | 16.629 ns | slow |
+| hold_slack | at least 0 ns | 0.108 ns | fast |
+| routing | at most 0 | 0 | |
+
+The routed netlist (6_final.v, which the flow writes without physical-only cells) is compiled with the kit's functional models for ngspice's d_cosim, behind a wrapper with one input vector {comp, rst_n, clk} and one output vector {saturated, done, cmp_clk, half, cal, trim[5:0]} (benches/zw_sar_cosim.sv). In a d_cosim instance the bits are listed from the highest.
+
+| Command | What it does |
+|---|---|
+| `make flow` | the flow, afresh, and its three figures |
+| `make sar` | build/sar/zw_sar.vvp from the routed netlist; runs the flow first if the RTL or the flow's files changed |
+| `make sar-rtl` | build/sar/zw_sar_rtl.vvp, the same wrapper on the RTL |
+| `make sar-lockstep` | 4000 cycles of the RTL against the routed netlist in one Icarus run, random comp and resets at random times, fixed seed; prints the mismatch count and fails unless it is 0; outside CI |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -89,5 +110,6 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | layout/ | the Magic script that draws zw_core from the kit's device generators |
 | benches/ | the plain ngspice decks that signoff runs, their shared fixture, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
 | signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
+| flow/ | the ORFS configuration, SDC and run script of zw_sar, and the parser of its figures |
 | doc/ | the plan review, a note on each design failure met, plots |
 | tests/ | tests of the measurement scripts; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
