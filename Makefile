@@ -2,27 +2,32 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer test review offset-samples crossings layout layout-png clean
+.PHONY: all transfer calibration test review offset-samples crossings layout layout-png clean
 
-all: layout transfer
+all: layout sar transfer calibration
 
-# four-quadrant transfer on the 11 x 11 grid, the trim search, and the transfer plot
+# four-quadrant transfer on the 11 x 11 grid, and its plot
 transfer: layout
 	$(SIM) linearity --corner tt
-	@# calibration_time stays unmeasured until the start-up logic exists, so judge the printed figures
-	mkdir -p build
-	$(SIM) startup --corner tt --samples 0 | tee build/startup_tt.txt; grep -q "offset_after_na=" build/startup_tt.txt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
-test: layout
+# one calibration by the routed zw_sar through d_cosim, and its plot
+calibration: layout sar
+	mkdir -p build
+	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
+	grep -q "row calibration_time, met" build/calibration.txt
+	python3 doc/plot_calibration.py build/calibration/spec/startup/tt/startup.txt doc/calibration.png
+
+test: layout sar
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/zw_core.toml
+	$(MAKE) sar-lockstep
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
-offset-samples: layout
+offset-samples: layout sar
 	mkdir -p build
 	for corner in tt ss_cold; do \
 	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
@@ -34,7 +39,7 @@ CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_res_high,ss_cold_res_low,rails_hi_lo,rails_lo_hi
 CROSS_BENCHES := transfer stability ac input core trimdac steer comparator
 
-crossings: layout
+crossings: layout sar
 	mkdir -p build
 	$(CROSS) startup --corner $(CROSS_CORNERS) --samples 0 -j 2 --out build/cross_startup 2>&1 | tee build/cross_startup.txt
 	for bench in $(CROSS_BENCHES); do \
@@ -81,6 +86,9 @@ sar-rtl: build/sar/zw_sar_rtl.vvp
 
 build/sar/zw_sar.vvp: benches/zw_sar_cosim.sv $(SAR_NETLIST)
 	mkdir -p build/sar
+	@# spice/zarwatt.spice models each output port's driver as this cell
+	test $$(grep -c 'sky130_fd_sc_hd__clkdlybuf4s15_1 output' $(SAR_NETLIST)) -eq 11 || \
+	  { echo "the flow's output buffers are no longer clkdlybuf4s15_1; update spice/zarwatt.spice" >&2; exit 1; }
 	iverilog -g2012 $(SC_MODELS) -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv $(SAR_NETLIST)
 
 build/sar/zw_sar_rtl.vvp: benches/zw_sar_cosim.sv rtl/zw_sar.sv

@@ -24,6 +24,7 @@ def main(source, target, title):
     axes[1].plot(time_us, table["comparator_clock"] * 10, linewidth=0.6, label="cmp_clk (x10 V)")
     axes[1].plot(time_us, table["decision"] * 10, linewidth=0.6, label="comp (x10 V)")
     axes[1].set_ylabel("mV")
+    axes[1].set_ylim(-60, 60)
     axes[1].legend(fontsize=6, loc="upper right")
 
     axes[2].plot(time_us, table["iout"] * 1e9, linewidth=0.8, label="Iout (nA)")
@@ -40,4 +41,4 @@ def main(source, target, title):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "Calibration at tt")
+    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "Calibration by zw_sar (routed netlist, d_cosim), tt, extracted core")

@@ -2,7 +2,9 @@
 # zw_sar through ORFS on sky130hd, afresh; prints setup_slack_ns, hold_slack_ns, route_violations
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+# own folder under signoff, build/flow from make
+work=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+work=${work:-$root/build/flow}
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 rm -rf "$work"

@@ -13,21 +13,22 @@ aread [comp RST_N CLK] [comp_d rst_d clk_d] zw_sar_read
 * out = {saturated, done, cmp_clk, half, cal, trim[5:0]}.
 asar [comp_d rst_d clk_d] [saturated_d done_d cmp_clk_d half_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d] zw_sar_logic
 
-* output stages: the bridge feeds the kit's buf_2 on VDDL, whose edges and drive reach the blocks
+* output stages: the bridge feeds the cell that the flow puts on each output port (clkdlybuf4s15_1),
+* on VDDL, so its edges and drive reach the blocks
 adrive [t0_d t1_d t2_d t3_d t4_d t5_d cal_d half_d cmp_clk_d done_d saturated_d]
 + [t0_a t1_a t2_a t3_a t4_a t5_a cal_a half_a cmp_clk_a done_a saturated_a] zw_sar_drive
 .model zw_sar_drive dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=100p t_fall=100p
-xb0 t0_a VSS VSS VDDL VDDL trim0 sky130_fd_sc_hd__buf_2
-xb1 t1_a VSS VSS VDDL VDDL trim1 sky130_fd_sc_hd__buf_2
-xb2 t2_a VSS VSS VDDL VDDL trim2 sky130_fd_sc_hd__buf_2
-xb3 t3_a VSS VSS VDDL VDDL trim3 sky130_fd_sc_hd__buf_2
-xb4 t4_a VSS VSS VDDL VDDL trim4 sky130_fd_sc_hd__buf_2
-xb5 t5_a VSS VSS VDDL VDDL trim5 sky130_fd_sc_hd__buf_2
-xbc cal_a VSS VSS VDDL VDDL cal sky130_fd_sc_hd__buf_2
-xbh half_a VSS VSS VDDL VDDL half sky130_fd_sc_hd__buf_2
-xbk cmp_clk_a VSS VSS VDDL VDDL cmp_clk sky130_fd_sc_hd__buf_2
-xbd done_a VSS VSS VDDL VDDL DONE sky130_fd_sc_hd__buf_2
-xbs saturated_a VSS VSS VDDL VDDL SATURATED sky130_fd_sc_hd__buf_2
+xb0 t0_a VSS VSS VDDL VDDL trim0 sky130_fd_sc_hd__clkdlybuf4s15_1
+xb1 t1_a VSS VSS VDDL VDDL trim1 sky130_fd_sc_hd__clkdlybuf4s15_1
+xb2 t2_a VSS VSS VDDL VDDL trim2 sky130_fd_sc_hd__clkdlybuf4s15_1
+xb3 t3_a VSS VSS VDDL VDDL trim3 sky130_fd_sc_hd__clkdlybuf4s15_1
+xb4 t4_a VSS VSS VDDL VDDL trim4 sky130_fd_sc_hd__clkdlybuf4s15_1
+xb5 t5_a VSS VSS VDDL VDDL trim5 sky130_fd_sc_hd__clkdlybuf4s15_1
+xbc cal_a VSS VSS VDDL VDDL cal sky130_fd_sc_hd__clkdlybuf4s15_1
+xbh half_a VSS VSS VDDL VDDL half sky130_fd_sc_hd__clkdlybuf4s15_1
+xbk cmp_clk_a VSS VSS VDDL VDDL cmp_clk sky130_fd_sc_hd__clkdlybuf4s15_1
+xbd done_a VSS VSS VDDL VDDL DONE sky130_fd_sc_hd__clkdlybuf4s15_1
+xbs saturated_a VSS VSS VDDL VDDL SATURATED sky130_fd_sc_hd__clkdlybuf4s15_1
 
 * logic to the blocks: routing across the die
 ctrim0 trim0 VSS 10f
