@@ -2,7 +2,7 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer calibration test review offset-samples crossings layout layout-png clean
+.PHONY: all transfer calibration plots test review offset-samples crossings layout layout-png clean
 
 all: layout sar transfer calibration
 
@@ -17,6 +17,13 @@ calibration: layout sar
 	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
 	grep -q "row calibration_time, met" build/calibration.txt
 	python3 doc/plot_calibration.py build/calibration/spec/startup/tt/startup.txt doc/calibration.png
+
+# datasheet curves from the last whole sign-off run (make test)
+SIGNED := build/signoff/zarwatt/spec
+plots:
+	python3 doc/plot_transfer.py $(SIGNED)/linearity/tt/linearity.txt doc/transfer.png
+	python3 doc/plot_nonlinearity.py $(SIGNED) doc/nonlinearity.png
+	python3 doc/plot_response.py $(SIGNED) doc/response.png
 
 test: layout sar
 	python3 -m pytest -q tests

@@ -20,7 +20,7 @@ def main(source, target):
         axes.plot(table["iy"][row][order] * 1e6, table["iout"][row][order] * 1e6, marker=".", label=f"{ix * 1e6:+.0f} uA")
     axes.set_xlabel("Iy (uA)")
     axes.set_ylabel("Iout (uA)")
-    axes.set_title("Four-quadrant DC transfer, tt, schematic", fontsize=9)
+    axes.set_title("Four-quadrant DC transfer, tt, extracted core", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(title="Ix", fontsize=7, title_fontsize=7, loc="upper left")
     figure.tight_layout()
