@@ -41,6 +41,11 @@ crossings: layout
 	  $(CROSS) $$bench --corner $(CROSS_CORNERS) -j 2 --out build/cross_$$bench 2>&1 | tee build/cross_$$bench.txt; \
 	done
 
+# start-up logic: the self-checking bench and the reset test, in Icarus
+.PHONY: logic
+logic:
+	python3 benches/run_logic.py --work build/logic
+
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
 review: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done

@@ -64,7 +64,18 @@ The transfer curve below comes from the linearity bench at tt (`make`).
 
 ![Four-quadrant transfer at tt](doc/transfer.png)
 
+The start-up logic zw_sar (rtl/zw_sar.sv) has a self-checking bench and a reset test in Icarus Verilog, which signoff runs as the bench logic (`make logic` runs the same outside signoff). The bench surrounds the RTL with a behavioural trim DAC and comparator, (code - 31.5) x 40 nA with the half-LSB cell at -20 nA, and runs 491 calibrations from a fixed seed: offsets across and beyond the trim range, both ends, releases at any phase of the clock, a comparator that answers up to 490 ns late, a reset held for 100 us and resets at random points of the search. Each calibration is held cycle by cycle to the sequence of the architecture's section Calibration (code 100000 in reset, cal and half over the settling cycle and six decisions, six cmp_clk pulses in the second halves of those cycles, done on the 11th rising edge and within 12 us of release), and its final code to the ideal search, the residual to 20 nA about the comparator offset, and saturated to codes 0 and 63. The reset test applies reset with the clock undriven, stopped low, stopped high and running, and in mid-search, and counts the output bits that are ever unknown.
+
+| Test | Figure | Limit | Result |
+|---|---|---|---|
+| self-checking bench | failures | 0 | 0 |
+| reset test | unknown outputs | 0 | 0 |
+
+These two results come from `signoff sim signoff/zarwatt.toml logic --corner tt`, not from a whole run.
+
 Two faults are planted in copies of the project, and signoff must catch each: a slip in the input stage (a copy's cascode gate on the wrong bias line, tests/faults/input_cascode_gate.patch), which the function row catches at every corner, and a slip in the core's layout (each loop's PMOS well tied to VDDA, tests/faults/loop_well_on_vdda.patch), which LVS catches.
+
+A third fault is a slip in the start-up logic: the search keeps the trial bit when comp is high, the wrong polarity (tests/faults/sar_comp_polarity.patch), which the row logic_bench catches.
 
 
 ## Tools
@@ -78,6 +89,7 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |
 | `make test` | the layout, the measurement tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, then the pending list; this is CI (.ci/run), about 9 minutes on 8 cores |
 | `make offset-samples` | the start-up bench with 30 mismatch samples at tt and ss_cold, and the mean, sigma and worst of the offset before trim; outside CI |
+| `make logic` | the logic bench: the self-checking bench and the reset test of zw_sar in Icarus, about 1 s |
 | `make review` | the plan review's figures of one loop and the pair at each corner (benches/review.sp) |
 | `make crossings` | the crossing corners, run once outside CI (benches/crossings.toml), recorded in the note Crossing corners; about 16 minutes on two processes, builds the layout first |
 
@@ -88,6 +100,7 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | spice/ | one hand-written subcircuit a block |
 | layout/ | the Magic script that draws zw_core from the kit's device generators |
 | benches/ | the plain ngspice decks that signoff runs, their shared fixture, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
+| benches/logic/ | the self-checking bench and the reset test of the start-up logic, run by benches/run_logic.py |
 | signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
 | doc/ | the plan review, a note on each design failure met, plots |
 | tests/ | tests of the measurement scripts; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
