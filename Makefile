@@ -84,7 +84,7 @@ SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # the kit's functional models; UNIT_DELAY gives each flop a 1 ns clock-to-output
 SC_MODELS := -DFUNCTIONAL '-DUNIT_DELAY=\#1' $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 
-.PHONY: flow sar sar-rtl sar-lockstep
+.PHONY: flow sar sar-rtl sar-lockstep logic-power
 
 flow:
 	sh flow/run.sh
@@ -93,6 +93,10 @@ $(SAR_NETLIST): rtl/zw_sar.sv flow/config.mk flow/zw_sar.sdc flow/corner_slack.t
 	sh flow/run.sh
 
 sar: build/sar/zw_sar.vvp
+
+# the routed zw_sar's power at the typical Liberty, an estimate by OpenROAD
+logic-power: $(SAR_NETLIST)
+	RESULTS=build/flow/results/sky130hd/zw_sar/base openroad -exit -no_init flow/power.tcl
 
 sar-rtl: build/sar/zw_sar_rtl.vvp
 
