@@ -40,6 +40,26 @@ The limits are those of the specification's rows: function error at most 10 %, o
 
 At ss_cold_res_low the search ends at code 32 with +20 nA, where the other crossings end at 31. Code 31 would leave about -20 nA, so the two codes are half an LSB either side and the choice is a tie.
 
+## Start-up with the logic
+
+The start-up bench was run again at every crossing once the search ran in zw_sar (the routed netlist through d_cosim, each output through the flow's own output cell), by `signoff sim benches/crossings.toml startup --corner CROSSINGS --samples 0 -j 2 --out build/cross_startup_cosim`, 5 minutes on two processes, with the drawn core extracted. Reset is released 50 ns after a rising clock edge, the slowest alignment.
+
+| Crossing | Calibration time (us) | Offset before trim (nA) | Offset after trim (nA) | Trim code | 1.8 V stress, start-up (V) |
+|---|---|---|---|---|---|
+| ss_hot_3v0 | 10.95 pass | 23 | 17 pass | 31 | 1.663 pass |
+| ff_cold_3v6 | 10.95 pass | 36 | 5 pass | 31 | 2.038 **miss** |
+| ff_hot_3v0 | 10.95 pass | 26 | 14 pass | 31 | 1.659 pass |
+| sf_cold | 10.95 pass | 22 | 18 pass | 31 | 1.859 pass |
+| sf_hot | 10.95 pass | 25 | 16 pass | 31 | 1.842 pass |
+| fs_cold | 10.95 pass | 25 | 15 pass | 31 | 1.863 pass |
+| fs_hot | 10.95 pass | 28 | 12 pass | 31 | 1.845 pass |
+| ff_hot_res_high | 10.95 pass | 30 | 10 pass | 31 | 2.025 **miss** |
+| ss_cold_res_low | 10.95 pass | 20 | 20 pass | 31 | 1.670 pass |
+| rails_hi_lo | 10.95 pass | 27 | 13 pass | 31 | 1.676 pass |
+| rails_lo_hi | 10.95 pass | 22 | 18 pass | 31 | 2.032 **miss** |
+
+The search ends at code 31 at every crossing and calibrates within 12 us everywhere. The three crossings with VDDL at 1.98 V still miss the project's row v18_rating, by about as much as with the search in the deck (the section Misses); the clkdlybuf4s15_1 output cell on cmp_clk gives faster clock edges than the deck's 5 ns source, which moved ff_hot_res_high from 2.005 to 2.025 V.
+
 ## Blocks
 
 No row of the specification holds a block bench, so each block is judged on whether it still does its job:
@@ -85,6 +105,9 @@ Each miss is open.
 | ff_hot_res_high | comparator | max_v18_v | 2.004 V | 1.98 V |
 | rails_lo_hi | startup | max_v18_v | 2.006 V | 1.98 V |
 | rails_lo_hi | comparator | max_v18_v | 2.005 V | 1.98 V |
+| ff_cold_3v6 | startup with zw_sar | max_v18_v | 2.038 V | 1.98 V |
+| ff_hot_res_high | startup with zw_sar | max_v18_v | 2.025 V | 1.98 V |
+| rails_lo_hi | startup with zw_sar | max_v18_v | 2.032 V | 1.98 V |
 
 Every miss is at VDDL 1.98 V, where the limit equals the supply and any excursion beyond a rail fails the row.
 
