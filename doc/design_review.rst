@@ -50,8 +50,8 @@ The plan was reviewed before design work by reading the specification and the pl
    * - 8
      - With Kn = Kp at typical the mismatch terms are near zero, so a model built from them alone misses the transistor nonlinearity by 1.5 points or more.
      - medium
-     - The model will take the loop's simulated IO(Iin), cut-off included, at each corner. The model is not built yet.
-     - model_agreement (pending)
+     - The model takes each loop's simulated transfer curve, cut-off included, at the corner, and adds the input stage's copy gains and the loops' dk (the note Model of errors and noise). Taking the cut-off term out of its loops leaves 0.3 % of the 1.15 % at tt, so the case was real.
+     - model_agreement: 0.008 pp at tt on the model bench (model 1.152 %, whole circuit 1.160 %)
    * - 9
      - The path to the load passes a fully-on nfet_g5v0d10v5, which the kit gives negative thermal noise, so .noise can read low or nan.
      - low
