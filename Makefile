@@ -28,6 +28,22 @@ offset-samples: layout
 	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
 	  python3 benches/samples.py build/offset_samples_$$corner $$corner | tee -a build/offset_samples_$$corner.txt; \
 
+# long records of the model, outside CI, recorded in doc/model.md
+.PHONY: thd-sweep cal-stats
+MODEL_RUN := build/model_tt/spec/model/tt
+CAL_RUNS := $(foreach corner,tt ss_cold ff_hot,build/cal/spec/model_calibration/$(corner))
+
+# THD against amplitude at Ix = 10 uA and the grid against the whole circuit, model bench at tt
+thd-sweep: layout
+	$(SIM) model --corner tt --out build/model_tt
+	python3 model/records.py thd $(MODEL_RUN) doc/model_thd.png | tee build/thd_sweep.txt
+	python3 model/records.py grid $(MODEL_RUN) doc/model_grid.png | tee -a build/thd_sweep.txt
+
+# 10,000 offset draws a corner through the start-up search; about 2 minutes on two processes
+cal-stats: layout
+	$(SIM) model_calibration --corner tt,ss_cold,ff_hot -j 2 --out build/cal
+	python3 model/records.py calibration doc/model_calibration.png $(CAL_RUNS) | tee build/cal_stats.txt
+
 # crossing corners of the specification, run once outside CI, recorded in doc/crossings.md
 # Two ngspice processes at once, no mismatch samples; a failed run shows in build/cross_BENCH.txt
 CROSS := signoff sim benches/crossings.toml

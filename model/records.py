@@ -1,0 +1,209 @@
+"""Long records of the model: THD against amplitude, nonlinearity over the grid, calibration statistics.
+
+Usage:
+  records.py thd RUN_FOLDER PNG                 THD against Iy amplitude at Ix = 10 uA
+  records.py grid RUN_FOLDER PNG                model and transistor deviation over the 11 x 11 grid
+  records.py calibration PNG RUN_FOLDER ...     10,000 offset draws through the start-up search, per corner
+
+RUN_FOLDER is the folder of one corner's run of the model bench (model_parameters.json) or of
+model_calibration (calibration_parameters.json).
+"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import fit  # noqa: E402
+from calibration import BITS, RESET_CODE, TrimDac, calibrate, draws  # noqa: E402
+from fit import FitError, measure  # noqa: E402
+from multiplier import FS, IB, Multiplier, NoiseDensity, harmonics, thd  # noqa: E402
+
+THD_IX = 10e-6
+AMPLITUDES_PP = np.arange(2, 21, 2) * 1e-6
+DRAWS = 10_000
+SEED = 20_250
+OFFSET_LIMIT = 150e-9
+NOISE_LOW = 1e3
+
+
+class RecordError(Exception):
+    pass
+
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def model_from(folder):
+    corner, core, stage, dac, rest = fit.load(Path(folder) / "model_parameters.json")
+    if "trim_code" not in rest:
+        raise RecordError(f"{folder}: model_parameters.json has no trim_code")
+    return corner, Multiplier(stage, core, dac), int(rest["trim_code"])
+
+
+def thd_record(folder, png):
+    corner, model, code = model_from(folder)
+    rows = []
+    for peak_to_peak in AMPLITUDES_PP:
+        amplitudes = harmonics(lambda ix, iy: model.output(ix, iy, code), THD_IX, peak_to_peak / 2)
+        rows.append((peak_to_peak, thd(amplitudes), amplitudes[1] / amplitudes[0], amplitudes[2] / amplitudes[0]))
+
+    print(f"THD against amplitude, model at {corner}, Ix = 10 uA, trim code {code}")
+    print("| Iy (uA p-p) | THD (%) | HD2 (%) | HD3 (%) |")
+    print("|---|---|---|---|")
+    for peak_to_peak, total, second, third in rows:
+        print(f"| {peak_to_peak * 1e6:.0f} | {total * 100:.3f} | {second * 100:.3f} | {third * 100:.3f} |")
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    x = [row[0] * 1e6 for row in rows]
+    axis.plot(x, [row[1] * 100 for row in rows], "o-", label="THD")
+    axis.plot(x, [row[2] * 100 for row in rows], "s--", label="HD2")
+    axis.plot(x, [row[3] * 100 for row in rows], "^--", label="HD3")
+    axis.axhline(1.0, color="grey", linewidth=0.8)
+    axis.set_xlabel("Iy amplitude (uA peak to peak)")
+    axis.set_ylabel("distortion (%)")
+    axis.set_title(f"Model at {corner}, Ix = 10 uA", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def grid_record(folder, png):
+    corner, model, code = model_from(folder)
+    transistor = measure.load(Path(folder) / "whole" / "linearity.txt", ("ix", "iy", "iout"))
+    figures = measure.linearity(Path(folder) / "whole")
+    ix, iy = np.meshgrid(fit.GRID, fit.GRID)
+    ix, iy = ix.ravel(), iy.ravel()
+    modelled = model.output(ix, iy, code)
+    product = ix * iy / IB
+    k_model = np.sum(modelled * product) / np.sum(product * product)
+
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    colours = plt.cm.viridis(np.linspace(0, 1, fit.GRID.size))
+    for colour, level in zip(colours, fit.GRID):
+        mine = np.isclose(iy, level, atol=measure.GRID_TOLERANCE)
+        theirs = np.isclose(transistor["iy"], level, atol=measure.GRID_TOLERANCE)
+        order = np.argsort(transistor["ix"][theirs])
+        deviation = transistor["iout"][theirs] - figures["gain_k"] * transistor["ix"][theirs] * transistor["iy"][theirs] / IB
+        axis.plot(transistor["ix"][theirs][order] * 1e6, deviation[order] / (figures["gain_k"] * FS) * 100, "-", color=colour,
+                  label=f"{level * 1e6:+.0f}" if level >= 0 else None)
+        axis.plot(ix[mine] * 1e6, (modelled[mine] - k_model * product[mine]) / (k_model * FS) * 100, "o", color=colour, markersize=3)
+    axis.set_xlabel("Ix (uA)")
+    axis.set_ylabel("deviation from k Ix Iy / IB (% of FS)")
+    axis.set_title(f"{corner}: whole circuit (lines, extracted core) and model (dots)", fontsize=9)
+    axis.legend(title="Iy (uA)", fontsize=7, title_fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    print(f"{corner}: nonlinearity {figures['nonlinearity_pct']:.3f} % whole circuit, "
+          f"{np.abs(modelled - k_model * product).max() / (k_model * FS) * 100:.3f} % model")
+
+
+def calibration_parameters(folder):
+    path = Path(folder) / "calibration_parameters.json"
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    try:
+        data = json.loads(path.read_text())
+        dac = TrimDac(data["dac"]["zero"], data["dac"]["weights"], data["dac"]["half"])
+        noise = NoiseDensity(data["noise"]["white"], data["noise"]["flicker"])
+        values = {name: float(data[name]) for name in ("offset_mean", "offset_sigma", "zero_sigma")}
+        weight_sigmas = [float(value) for value in data["weight_sigmas"]]
+        comparator = {name: float(data["comparator"][name]) for name in ("threshold", "sigma", "pole", "resistance")}
+        corner = str(data["corner"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    return corner, dac, noise, values, weight_sigmas, comparator
+
+
+def calibration_statistics(folder, seed=SEED, count=DRAWS):
+    corner, dac, noise, values, weight_sigmas, comparator = calibration_parameters(folder)
+    decision = noise.through_pole(NOISE_LOW, comparator["pole"])
+    offset, drawn_dac, threshold, decision_noise = draws(
+        count, seed, values["offset_mean"], values["offset_sigma"], comparator["threshold"], comparator["sigma"],
+        weight_sigmas, values["zero_sigma"], dac, decision)
+    codes, after = calibrate(offset, drawn_dac, threshold, decision_noise)
+    before = offset + drawn_dac.current(RESET_CODE)
+    reach_low, reach_high = -drawn_dac.current(2**BITS - 1), -drawn_dac.current(0)
+    return {
+        "corner": corner,
+        "parameters": {"offset_mean": values["offset_mean"], "offset_sigma": values["offset_sigma"],
+                       "comparator_threshold": comparator["threshold"], "comparator_sigma": comparator["sigma"],
+                       "decision_noise": decision, "lsb": dac.lsb(), "weight5_sigma": weight_sigmas[-1],
+                       "zero_sigma": values["zero_sigma"]},
+        "before": before, "after": after, "codes": codes,
+        "beyond": float(np.mean((offset < reach_low) | (offset > reach_high))),
+        "saturated": float(np.mean((codes == 0) | (codes == 2**BITS - 1))),
+        "over_limit": float(np.mean(np.abs(after) > OFFSET_LIMIT)),
+    }
+
+
+def calibration_record(png, folders):
+    results = [calibration_statistics(folder) for folder in folders]
+
+    print(f"Calibration over {DRAWS} fixed-seed draws a corner (seed {SEED}), model")
+    print("| Corner | offset sigma (nA) | comparator sigma (nA) | decision noise (nA rms) | LSB (nA) |")
+    print("|---|---|---|---|---|")
+    for result in results:
+        p = result["parameters"]
+        print(f"| {result['corner']} | {p['offset_sigma'] * 1e9:.0f} | {p['comparator_sigma'] * 1e9:.1f} | "
+              f"{p['decision_noise'] * 1e9:.1f} | {p['lsb'] * 1e9:.2f} |")
+    print()
+    print("| Corner | before: sigma, worst (nA) | beyond the trim range | after: mean, sigma (nA) | after: worst (nA) | over 150 nA |")
+    print("|---|---|---|---|---|---|")
+    for result in results:
+        before, after = result["before"], result["after"]
+        print(f"| {result['corner']} | {np.std(before) * 1e9:.0f}, {np.abs(before).max() * 1e9:.0f} | "
+              f"{result['beyond'] * 100:.2f} % | {np.mean(after) * 1e9:.1f}, {np.std(after) * 1e9:.1f} | "
+              f"{np.abs(after).max() * 1e9:.0f} | {result['over_limit'] * 100:.2f} % |")
+
+    plt = pyplot()
+    figure, axes = plt.subplots(2, len(results), figsize=(3.2 * len(results), 4.6), dpi=100, squeeze=False)
+    for column, result in enumerate(results):
+        axes[0][column].hist(result["before"] * 1e6, bins=60, color="tab:blue")
+        axes[0][column].set_title(f"{result['corner']}: before trim", fontsize=9)
+        axes[0][column].set_xlabel("offset (uA)", fontsize=8)
+        axes[1][column].hist(result["after"] * 1e9, bins=60, color="tab:green")
+        for limit in (-150, 150):
+            axes[1][column].axvline(limit, color="grey", linewidth=0.8)
+        axes[1][column].set_title(f"{result['corner']}: after calibration", fontsize=9)
+        axes[1][column].set_xlabel("offset (nA)", fontsize=8)
+        for axis in (axes[0][column], axes[1][column]):
+            axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(png)
+    return results
+
+
+def main(argv):
+    try:
+        if len(argv) == 4 and argv[1] == "thd":
+            thd_record(argv[2], argv[3])
+        elif len(argv) == 4 and argv[1] == "grid":
+            grid_record(argv[2], argv[3])
+        elif len(argv) >= 4 and argv[1] == "calibration":
+            calibration_record(argv[2], argv[3:])
+        else:
+            print(__doc__.split("\n\n")[1], file=sys.stderr)
+            return 1
+    except (RecordError, FitError, measure.MeasureError, OSError) as error:
+        print(f"records.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
