@@ -39,7 +39,7 @@ thd-sweep: layout
 	python3 model/records.py thd $(MODEL_RUN) doc/model_thd.png | tee build/thd_sweep.txt
 	python3 model/records.py grid $(MODEL_RUN) doc/model_grid.png | tee -a build/thd_sweep.txt
 
-# 10,000 offset draws a corner through the start-up search; about 2 minutes on two processes
+# 10,000 offset draws a corner through the start-up search; about 2 CPU minutes
 cal-stats: layout
 	$(SIM) model_calibration --corner tt,ss_cold,ff_hot -j 2 --out build/cal
 	python3 model/records.py calibration doc/model_calibration.png $(CAL_RUNS) | tee build/cal_stats.txt

@@ -19,11 +19,10 @@ import decks  # noqa: E402
 import fit  # noqa: E402
 from calibration import RESET_CODE, calibrate  # noqa: E402
 from fit import ROOT, measure  # noqa: E402
-from multiplier import LOOPS, Multiplier, RatioLoop, SquareLawLoop, harmonics, thd  # noqa: E402
+from multiplier import LOOPS, Multiplier, SquareLawLoop, harmonics, thd  # noqa: E402
 
 THD_IX = 10e-6
 THD_AMPLITUDE = 10e-6
-CURVE_RANGE = 20e-6
 
 # Log lines that void a run. 'print all' after sens reports model parameters that a device
 # lacks as GET ERROR, which is expected.
@@ -84,6 +83,14 @@ def worst(values):
     return max(values, key=abs)
 
 
+def spread(values):
+    """Largest over smallest magnitude, less one."""
+    magnitudes = [abs(value) for value in values]
+    if not magnitudes or min(magnitudes) == 0:
+        raise BenchError("no spread of an empty list or of a zero")
+    return max(magnitudes) / min(magnitudes) - 1
+
+
 def agreement(model_pct, transistor_pct):
     """|model nonlinearity - transistor nonlinearity|, percentage points."""
     return abs(model_pct - transistor_pct)
@@ -120,7 +127,6 @@ def run_model(folder, header, netlist, corner):
     model = Multiplier(stage, core, dac)
     code = model.trim_code()
     modelled = nonlinearity(folder / "grid", *model_grid(model, code))
-    ratios = nonlinearity(folder / "grid_ratio", *model_grid(model.variant(RatioLoop), code))
     square_law = nonlinearity(folder / "grid_square_law", *model_grid(model.variant(SquareLawLoop), code))
 
     def trimmed(ix, iy):
@@ -147,7 +153,6 @@ def run_model(folder, header, netlist, corner):
         "gain_transistor": transistor["gain_k"],
         "trim_code_model": code,
         "trim_code_transistor": int(codes[0]),
-        "nl_ratio_pct": ratios["nonlinearity_pct"],
         "hd2_pct": amplitudes[1] / amplitudes[0] * 100,
         "hd3_pct": amplitudes[2] / amplitudes[0] * 100,
         "offset_na": (offset + float(dac.current(RESET_CODE))) * 1e9,
@@ -169,7 +174,7 @@ def run_model(folder, header, netlist, corner):
         "dk_worst": worst(term["dk"] for term in terms.values()),
         "imbalance_worst": worst(term["imbalance"] for term in terms.values()),
         "cutoff_worst_na": worst(term["cutoff"] / term["gain"] for term in terms.values()) * 1e9,
-        "loop_gain_spread_pct": (max(abs(t["gain"]) for t in terms.values()) / min(abs(t["gain"]) for t in terms.values()) - 1) * 100,
+        "loop_gain_spread_pct": spread(term["gain"] for term in terms.values()) * 100,
     }
     return figures
 

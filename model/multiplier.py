@@ -175,18 +175,6 @@ class SquareLawLoop:
         return t["pedestal"] + t["gain"] * (u**2 / (8 * IB) + t["dk"] * (u / 2 - u**3 / (32 * IB**2)) + t["imbalance"] * u / 2)
 
 
-class RatioLoop:
-    """A loop reduced to its pedestal, square-law gain and copy imbalance: ratios only."""
-
-    def __init__(self, loop):
-        self.terms = loop.terms()
-
-    def __call__(self, current):
-        t = self.terms
-        u = np.asarray(current, dtype=float)
-        return t["pedestal"] + t["gain"] * (u**2 / (8 * IB) + (t["imbalance"] + t["dk"]) * u / 2)
-
-
 class Multiplier:
     """Input stage into the core, plus the trim DAC at ocore (run mode, half-LSB cell off)."""
 
@@ -206,11 +194,10 @@ class Multiplier:
         offset = float(self.output(0.0, 0.0, reset_code))
         return int(min(63, max(0, reset_code - math.floor(offset / self.dac.lsb() + 0.5))))
 
-    def variant(self, loop_kind=None, ideal_input=False):
-        """The same multiplier with its loops reduced (SquareLawLoop, RatioLoop) or an ideal input stage."""
-        loops = self.core.loops if loop_kind is None else {name: loop_kind(loop) for name, loop in self.core.loops.items()}
-        stage = InputStage.ideal() if ideal_input else self.input_stage
-        return Multiplier(stage, Core(loops, self.core.zero), self.dac)
+    def variant(self, loop_kind):
+        """The same multiplier with each loop reduced to loop_kind(loop), for example SquareLawLoop."""
+        loops = {name: loop_kind(loop) for name, loop in self.core.loops.items()}
+        return Multiplier(self.input_stage, Core(loops, self.core.zero), self.dac)
 
 
 def harmonics(function, ix, amplitude, count=9, points=256):

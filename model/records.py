@@ -10,7 +10,6 @@ model_calibration (calibration_parameters.json).
 """
 
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -91,7 +90,7 @@ def grid_record(folder, png):
     k_model = np.sum(modelled * product) / np.sum(product * product)
 
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     colours = plt.cm.viridis(np.linspace(0, 1, fit.GRID.size))
     for colour, level in zip(colours, fit.GRID):
         mine = np.isclose(iy, level, atol=measure.GRID_TOLERANCE)
@@ -99,12 +98,12 @@ def grid_record(folder, png):
         order = np.argsort(transistor["ix"][theirs])
         deviation = transistor["iout"][theirs] - figures["gain_k"] * transistor["ix"][theirs] * transistor["iy"][theirs] / IB
         axis.plot(transistor["ix"][theirs][order] * 1e6, deviation[order] / (figures["gain_k"] * FS) * 100, "-", color=colour,
-                  label=f"{level * 1e6:+.0f}" if level >= 0 else None)
+                  label=f"{level * 1e6:+.0f}")
         axis.plot(ix[mine] * 1e6, (modelled[mine] - k_model * product[mine]) / (k_model * FS) * 100, "o", color=colour, markersize=3)
     axis.set_xlabel("Ix (uA)")
     axis.set_ylabel("deviation from k Ix Iy / IB (% of FS)")
     axis.set_title(f"{corner}: whole circuit (lines, extracted core) and model (dots)", fontsize=9)
-    axis.legend(title="Iy (uA)", fontsize=7, title_fontsize=7, ncol=2)
+    axis.legend(title="Iy (uA)", fontsize=7, title_fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)
@@ -162,13 +161,13 @@ def calibration_record(png, folders):
         print(f"| {result['corner']} | {p['offset_sigma'] * 1e9:.0f} | {p['comparator_sigma'] * 1e9:.1f} | "
               f"{p['decision_noise'] * 1e9:.1f} | {p['lsb'] * 1e9:.2f} |")
     print()
-    print("| Corner | before: sigma, worst (nA) | beyond the trim range | after: mean, sigma (nA) | after: worst (nA) | over 150 nA |")
+    print("| Corner | before: sigma, worst (nA) | beyond the trim range | after: mean, sigma (nA) | after: 99.9 %, worst (nA) | over 150 nA |")
     print("|---|---|---|---|---|---|")
     for result in results:
         before, after = result["before"], result["after"]
         print(f"| {result['corner']} | {np.std(before) * 1e9:.0f}, {np.abs(before).max() * 1e9:.0f} | "
               f"{result['beyond'] * 100:.2f} % | {np.mean(after) * 1e9:.1f}, {np.std(after) * 1e9:.1f} | "
-              f"{np.abs(after).max() * 1e9:.0f} | {result['over_limit'] * 100:.2f} % |")
+              f"{np.quantile(np.abs(after), 0.999) * 1e9:.0f}, {np.abs(after).max() * 1e9:.0f} | {result['over_limit'] * 100:.2f} % |")
 
     plt = pyplot()
     figure, axes = plt.subplots(2, len(results), figsize=(3.2 * len(results), 4.6), dpi=100, squeeze=False)

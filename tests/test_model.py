@@ -21,7 +21,7 @@ import multiplier  # noqa: E402
 import records  # noqa: E402
 from calibration import LSB, TrimDac, calibrate, search  # noqa: E402
 from fit import FitError, measure  # noqa: E402
-from multiplier import FS, IB, Core, InputStage, Loop, ModelError, Multiplier, NoiseDensity, harmonics, thd  # noqa: E402
+from multiplier import IB, Core, InputStage, Loop, ModelError, Multiplier, NoiseDensity, harmonics, thd  # noqa: E402
 
 UA = 1e-6
 SWEEP = np.linspace(-decks.LOOP_REACH, decks.LOOP_REACH, round(2 * decks.LOOP_REACH / decks.LOOP_STEP) + 1)
@@ -202,6 +202,15 @@ def test_cut_off_bend_shows_as_third_harmonic_of_the_product():
     assert amplitudes[2] == pytest.approx(4 * c * 10 * UA * im**3 / IB**3, rel=1e-6)
 
 
+def test_square_law_variant_drops_the_cut_off_term():
+    c = 1e-3
+    model = model_of(lambda name, u: u**2 / (8 * IB) + c * u**4 / IB**3)
+    reduced = model.variant(multiplier.SquareLawLoop)
+    amplitudes = harmonics(product(reduced), 10 * UA, 10 * UA)
+    assert amplitudes[2] / amplitudes[0] < 1e-9
+    assert amplitudes[0] == pytest.approx(10 * UA, rel=1e-6)
+
+
 # Trim, the figures the bench picks
 
 def test_trim_code_rounds_the_offset_as_the_dc_benches_do():
@@ -221,6 +230,16 @@ def test_worst_keeps_the_largest_magnitude_and_its_sign(values, expected):
 def test_worst_of_nothing_fails():
     with pytest.raises(bench.BenchError):
         bench.worst([])
+
+
+@pytest.mark.parametrize("values", [[0.97, -0.96, 0.965], [-0.96, 0.965, 0.97]])
+def test_spread_of_loop_gains_in_any_order(values):
+    assert bench.spread(values) == pytest.approx(0.97 / 0.96 - 1)
+
+
+def test_spread_fails_on_a_zero():
+    with pytest.raises(bench.BenchError):
+        bench.spread([0.97, 0.0])
 
 
 @pytest.mark.parametrize("model_pct, transistor_pct", [(1.2, 1.0), (1.0, 1.2)])
@@ -374,7 +393,8 @@ TRIM_CELLS = [ROOT / "spice" / "zw_bias.spice", ROOT / "spice" / "zw_trimdac.spi
 
 
 def trim_case(folder, values=None):
-    """The trim deck and its values (tests/cases/model/trim_values.txt, from a tt run) in folder."""
+    """The trim deck and its values in folder. tests/cases/model/trim_values.txt holds the values
+    of a tt run of the model bench, typed in."""
     (folder / "trim.sp").write_text(decks.trim("header.spice", "cells.spice"))
     (folder / "trim_values.txt").write_text(values if values is not None else (CASES / "trim_values.txt").read_text())
     return folder / "trim.sp"

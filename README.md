@@ -67,6 +67,20 @@ The transfer curve below comes from the linearity bench at tt (`make`).
 Two faults are planted in copies of the project, and signoff must catch each: a slip in the input stage (a copy's cascode gate on the wrong bias line, tests/faults/input_cascode_gate.patch), which the function row catches at every corner, and a slip in the core's layout (each loop's PMOS well tied to VDDA, tests/faults/loop_well_on_vdda.patch), which LVS catches.
 
 
+## Model
+
+The Python model of errors and noise (model/, described in doc/model.md) takes its parameters from block simulations at the corner: each loop's transfer curve through the subtractor, the input stage's copy gains, the trim DAC's steps, the comparator's threshold and the output noise density. Its bench, model, also simulates the whole circuit on the linearity bench's grid and prints the difference of the two nonlinearities. One run at each corner (`signoff sim signoff/zarwatt.toml model --corner CORNER`, core extracted):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| model_agreement, model against the whole circuit | at most 0.5 pp at tt | 0.008 pp (1.152 % and 1.160 %) | 0.016 pp | 0.018 pp |
+| thd, Ix = 10 uA, Iy 20 uA p-p, model (stretch) | at most 1 % | 0.44 % | 0.30 % | 0.57 % |
+
+| Command | What it does |
+|---|---|
+| `make thd-sweep` | the model bench at tt, THD against amplitude (doc/model_thd.png) and the grid against the whole circuit (doc/model_grid.png); outside CI |
+| `make cal-stats` | the bench model_calibration at the three corners and 10,000 offset draws a corner through the start-up search (doc/model_calibration.png); outside CI |
+
 ## Tools
 
 The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the layout), KLayout (the layout picture), Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the project's sign-off tool, which judges every row of the specification over corners and mismatch. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -88,6 +102,7 @@ The project needs ngspice 45, Magic with the sky130A kit under PDK_ROOT (the lay
 | spice/ | one hand-written subcircuit a block |
 | layout/ | the Magic script that draws zw_core from the kit's device generators |
 | benches/ | the plain ngspice decks that signoff runs, their shared fixture, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
+| model/ | the Python model of errors and noise, its bench (model/bench.py) and the long records (model/records.py) |
 | signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
 | doc/ | the plan review, a note on each design failure met, plots |
 | tests/ | tests of the measurement scripts; tests/cases/ holds inputs written here, tests/faults/ the planted faults |

@@ -1,0 +1,127 @@
+# Model of errors and noise
+
+The model (model/) predicts the multiplier's output from block parameters that it fits at one corner: the input stage's copy gains, the four loops' simulated transfer curves, the trim DAC's steps, the comparator's threshold and the output noise density. It follows Section 3 of "Design of a high-linear, high-precision analog multiplier, free from body effect": input-current mismatch gives HD2 (Section 3.1, Eqs. 11-16) and NMOS/PMOS transconductance mismatch gives HD3 (Section 3.2, Eqs. 17-22). To those it adds what our circuit has and the paper's does not, mainly each loop's approach to cut-off. At typical the mismatch terms are almost zero, and a model of them alone would miss the transistor nonlinearity by more than the 0.5 pp that the specification allows (plan review, finding 8).
+
+The model bench (`signoff sim signoff/zarwatt.toml model --corner CORNER`) simulates each block at the corner, fits the model, and simulates the whole circuit on the linearity bench's 11 x 11 grid in the same run to compare with. The model's nonlinearity never uses that grid.
+
+## Equations
+
+Each loop is fed its injected current u and hands IP + IN to the subtractor. We take its curve y(u) as ocore sees it, through its M12 copy, its folded M10 copy and its side of the subtractor, so squarer 2's curves carry the minus sign and the subtractor's gain. With the other three loops at zero injection,
+
+    ocore = zero + sum over the four loops of [y_k(i_k) - y_k(0)]
+
+where zero is the core's own offset and i_k the current that the input stage injects into loop k. The balanced pair and 2(S1 - S2) then hold by construction, and any mismatch between two loops of a pair shows as the odd terms that no longer cancel.
+
+The input stage is fitted over the 11 x 11 grid as
+
+    i_k = e_k + gx_k Ix + gy_k Iy + (cx_k Ix^2 + cy_k Iy^2) / FS
+
+with gx and gy the copy gains +-(1 + dx) and +-(1 + dy) of Eqs. 11-12, e_k a DC error and cx, cy the change of a copy's gain with its level. A gain error dy on one of squarer 1's two copies puts dy Iy^2 / (4 IB) at the output (Eq. 13 with delta_y = dy/2), a second harmonic of dy im / (8 Ix) of the fundamental.
+
+Each loop's curve is split into terms for the tables below. The even part is a pedestal, the square law G u^2 / (8 IB) and the rest, which is the cut-off term. The odd part follows Eq. 20 to first order in dk, G (dk (u/2 - u^3 / (32 IB^2)) + imbalance u/2), where imbalance is the gain difference between the folded M10 copy and the M12 copy. The asymmetric part of the approach to cut-off also lands in dk. A single-loop squarer would pass dk Iy and give HD3 = dk im^2 / (32 IB Ix). The balanced pair cancels both to first order.
+
+The trim DAC adds D(code) = D(0) + sum of the weights of the set bits to the current that leaves ocore, and the half-LSB cell sinks about 20 nA during calibration. The comparator turns comp high when the ocore current in calibration exceeds its threshold, which the bench finds by bisection on the ocore current itself. The search is that of zw_sar. The code resets to 100000, and in each of six decisions the trial bit is cleared when comp is high and kept when it is low, and the next lower bit is set. The output noise density is white + flicker/f, fitted to a `.noise` run.
+
+## The bench
+
+Every deck includes the corner's header and netlist from signoff, so the core is the drawn one, extracted with capacitance, and every other block is its schematic. The bench fails on a non-zero ngspice exit, an error line, a fall-back to a transient operating point, or a missing or garbled table.
+
+| Deck | Circuit | Analysis | Parameters |
+|---|---|---|---|
+| core | bias, core, ideal injection, ocore held at VDDA/2 | op, then each loop's input swept over +-22 uA in 2 uA steps | loop curves, core offset, injection-node voltages |
+| input | bias, input stage, injection nodes held at those voltages | DC, 11 x 11 grid | copy gains, DC errors, curvature |
+| chain | bias, input stage, core | op, `.noise` 1 kHz to 1 MHz | offset at zero input, noise density |
+| trim | bias, trim DAC with its switch gates at VDDA levels | op at code 0, each bit alone, the half cell, all on | D(0), weights, half cell, gm of a unit of each kind |
+| preamp | bias, steering in calibration, sense resistor, preamp on | op, `.ac` from ocore | sense resistance and pole, preamp gain |
+| comparator | the same with the latch, clocked 0.5 us in | 13 transients, bisection on the ocore current | comparator threshold |
+| whole | fixture and trim of the linearity bench | DC, 11 x 11 grid | the transistor nonlinearity to compare with |
+
+The whole circuit's grid takes about 3.5 of the bench's 5 minutes at tt, because every DC point falls back to gmin stepping. The fall-back comes with ngspice's HSPICE compatibility mode (`ngbehavior=hsa`, set by signoff's start-up file and by the kit's own ngspice set-up) and shows already in zw_bias alone, whose cross-coupled cascode lines fail on every point of a sweep in that mode. More iterations (itl2 up to 20,000), tighter or looser tolerances and fixed gmin or source stepping did not help. One line of the grid without the mode converged directly on 8 of its 11 points in 10 s against 37 s, but the mode also scales the kit's model parameters, and the output moved by up to 9 nA. We keep the mode, so the model's whole-circuit grid is the linearity bench's own.
+
+## Results
+
+From one run of the model bench at each corner (`signoff sim signoff/zarwatt.toml model --corner CORNER`). Model figures are marked model; the transistor nonlinearity is the whole circuit with the core extracted.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nonlinearity, whole circuit (%) | 1.160 | 0.909 | 1.611 |
+| nonlinearity, model (%) | 1.152 | 0.893 | 1.629 |
+| model_agreement, nl_delta_pp (at most 0.5 pp at tt) | 0.008 | 0.016 | 0.018 |
+| THD at Ix = 10 uA, Iy 20 uA p-p (stretch, at most 1 %), model | 0.44 % | 0.30 % | 0.57 % |
+| HD2, HD3, model | 0.03 %, 0.44 % | 0.01 %, 0.30 % | 0.06 %, 0.57 % |
+| nonlinearity with the cut-off term taken out, model (%) | 0.31 | 0.33 | 0.30 |
+| trim code, model and whole circuit | 31, 31 | 31, 31 | 31, 31 |
+| loop dk, worst | -0.106 | 0.003 | -0.253 |
+| cut-off term at 20 uA injection (nA) | 207 | 137 | 288 |
+| trim DAC step (nA) | 40.18 | 39.60 | 40.81 |
+| half-LSB cell (nA) | -20.09 | -19.80 | -20.42 |
+| sense resistor (kOhm) | 49.9 | 57.4 | 42.4 |
+| comparator threshold (nA of ocore current) | -0.15 | 0.15 | -0.44 |
+| output noise 1 kHz to 1 MHz, input stage and core, `.noise` and model fit (nA rms) | 6.37, 6.43 | 6.16, 6.22 | 6.61, 6.66 |
+
+Most of the nonlinearity is the approach to cut-off. Taking the cut-off term out of the four loops leaves 0.3 %, which is the trim residual of up to half an LSB and the feedthrough of the input stage's DC errors, both linear in the inputs or constant. The third harmonic follows from the same term: a u^4 bend of each loop gives (Ix + Iy)^4 - (Ix - Iy)^4 = 8 Ix^3 Iy + 8 Ix Iy^3, an Iy^3 term at the output. dk is large at ff_hot, but the balanced pair cancels it. The second harmonic stays under 0.1 % at every corner.
+
+The bench took 5 min 5 s of CPU at tt, 3.5 min of it on the whole circuit's grid, and runs at all three corners in CI because the row thd holds every corner.
+
+## THD against amplitude
+
+`make thd-sweep` runs the model bench at tt and evaluates the model at Ix = 10 uA over one period of Iy = im sin(wt), 256 points, harmonics 2 to 9. The model is static, which holds at 100 kHz with the bandwidth above 5 MHz.
+
+| Iy (uA p-p) | THD (%) | HD2 (%) | HD3 (%) |
+|---|---|---|---|
+| 2 | 0.006 | 0.003 | 0.005 |
+| 4 | 0.020 | 0.006 | 0.020 |
+| 6 | 0.045 | 0.009 | 0.044 |
+| 8 | 0.078 | 0.011 | 0.077 |
+| 10 | 0.121 | 0.014 | 0.120 |
+| 12 | 0.171 | 0.017 | 0.170 |
+| 14 | 0.229 | 0.020 | 0.228 |
+| 16 | 0.294 | 0.023 | 0.293 |
+| 18 | 0.364 | 0.026 | 0.363 |
+| 20 | 0.438 | 0.029 | 0.437 |
+
+![THD against amplitude, model at tt](model_thd.png)
+
+The same target plots the deviation from the best-fit k Ix Iy / IB over the grid, the whole circuit against the model.
+
+![Nonlinearity over the grid at tt](model_grid.png)
+
+## Calibration statistics
+
+`make cal-stats` runs the bench model_calibration at tt, ss_cold and ff_hot (1 min 46 s of CPU for the three) and draws 10,000 parts a corner with one fixed seed, the same at each corner. Each draw takes an offset, a comparator offset, the trim DAC's weights and the noise at each decision, runs the six decisions of zw_sar, and reads the offset in run mode after the search. The offset before trim is read at the reset code, as the start-up bench reads it.
+
+The offset sigma comes from the sensitivity of the offset at zero input to every device's threshold in the input stage and the extracted core (`sens`), weighed by the kit's threshold mismatch (benches/offset_budget.py). We use it rather than the start-up bench's 10 fixed-seed samples because 10 samples estimate a sigma only to about 23 %, and seeds 1 to 10 happen to read about 1.35 times low (the failure note Offset budget 1.35 times the sampled sigma); the budget agreed with 400 samples within 0.3 %. The mean offset is the simulated offset at zero input. The comparator's sigma is that of the preamp's input pair, plus the latch's input pair over the preamp's gain, referred to ocore current through the sense resistor; its mean is the simulated threshold. Each trim DAC weight varies by gm times the threshold sigma of each of its units, in quadrature, and the fixed sink likewise; the shared reference is left out because at the codes near 31.5 where the search ends its error moves the weights and the sink alike. The noise at each decision is the output noise density through the sense node's pole, from 1 kHz up, an estimate from `.noise` because ngspice has no periodic noise analysis.
+
+| Corner | offset sigma (nA) | comparator sigma (nA) | decision noise (nA rms) | DAC step (nA) |
+|---|---|---|---|---|
+| tt | 240 | 9.7 | 9.9 | 40.18 |
+| ss_cold | 277 | 8.4 | 8.7 | 39.60 |
+| ff_hot | 215 | 11.7 | 11.5 | 40.81 |
+
+| Corner | before: sigma, worst (nA) | beyond the trim range | after: mean, sigma (nA) | after: 99.9 %, worst (nA) | over 150 nA |
+|---|---|---|---|---|---|
+| tt | 235, 1029 | 0.00 % | 0.0, 18.1 | 52, 73 | 0.00 % |
+| ss_cold | 272, 1181 | 0.00 % | 0.1, 16.7 | 51, 60 | 0.00 % |
+| ff_hot | 211, 933 | 0.00 % | -0.4, 20.3 | 67, 75 | 0.00 % |
+
+No draw of the 30,000 lies beyond the trim range or ends over 150 nA. At 277 nA of sigma the trim range of 1.26 uA is 4.5 sigma, so about 5 parts in a million would fall outside it.
+
+![Offset before and after calibration](model_calibration.png)
+
+## Planted fault
+
+fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror device of the IY copy into i1a 37 um wide instead of 36 um. That copy then carries 2.8 % more of Idc + Iy, a gain error of 2.8 % on Iy and a DC error of about 0.4 uA into loop 1a. The model sees the gain error as HD2 and the DC error as a feedthrough linear in Ix and Iy, and the locked nonlinearity row catches it at every corner.
+
+| Figure, tt | Clean | With the fault |
+|---|---|---|
+| nonlinearity, whole circuit (%) | 1.160 | 4.321 |
+| nonlinearity, model (%) | 1.152 | 4.354 |
+| nonlinearity with the cut-off term taken out, model (%) | 0.31 | 3.20 |
+| HD2, model (%) | 0.03 | 0.45 |
+| THD, model (%) | 0.44 | 0.63 |
+
+The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). The fault check itself is `signoff run signoff/zarwatt.toml --only faults`, which reruns the nonlinearity row on the patched copy: 4.32 %, 3.47 % and 4.84 % at tt, ss_cold and ff_hot against the limit of 2.5 %.
+
+## What the model leaves out
+
+The model is static and holds below the bandwidth. It carries no mismatch of its own. The comparator's noise, the preamp's loads and tail, the latch's cross-coupled devices and the steering switches' leakage are left out of the calibration statistics.
