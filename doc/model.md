@@ -120,7 +120,7 @@ fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror devic
 | HD2, model (%) | 0.03 | 0.45 |
 | THD, model (%) | 0.44 | 0.63 |
 
-The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). The fault check itself is `signoff run signoff/zarwatt.toml --only faults`, which reruns the nonlinearity row on the patched copy: 4.32 %, 3.47 % and 4.84 % at tt, ss_cold and ff_hot against the limit of 2.5 %.
+The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). On the same copy, `signoff sim signoff/zarwatt.toml linearity --corner tt,ss_cold,ff_hot` gives 4.32 %, 3.47 % and 4.84 % against the limit of 2.5 %, so the row is missed at every corner. The fault check itself, `signoff run signoff/zarwatt.toml --only faults`, reran the row on its patched copy with the same figures, but its clean reference run of every row did not finish within signoff's 60-minute time-out on two processes, so that check ended as an error there and has not been seen to pass; CI runs it on eight cores.
 
 ## What the model leaves out
 
