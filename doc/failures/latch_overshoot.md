@@ -60,4 +60,4 @@ Attempt 2 was dropped because it decided 16 to 21 % slower.
 
 ## With the logic's own output cell
 
-Once zw_sar ran in the start-up bench, cmp_clk came from the cell that the flow puts on every output port (clkdlybuf4s15_1, a transistor netlist on VDDL) instead of the deck's 5 ns source behind 500 Ohm. Its edges are faster, and max_v18_v on the start-up bench rose at ff_hot from 2.0074 to 2.0254 V (`signoff sim signoff/zarwatt.toml startup --corner ff_hot --samples 0`, core extracted); tt went from 1.8298 to 1.8539 V. A sharp clock edge is what the latch needs to turn its precharge devices off before the tail conducts (see the clock buffer's comment in spice/zw_latch.spice), so the edge was kept and the row stays open.
+Once zw_sar ran in the start-up bench, cmp_clk came from the cell that the flow puts on every output port (clkdlybuf4s15_1, a transistor netlist on VDDL) instead of the deck's 5 ns source behind 500 Ohm. Its edges are faster, and max_v18_v on the start-up bench rose from 2.019 to 2.025 V at ff_hot and from 1.82 to 1.85 V at tt, both with the core extracted (the earlier figures from the last sign-off run with the search in the deck, the later from `signoff sim signoff/zarwatt.toml startup --corner CORNER --samples 0`). A sharp clock edge is what the latch needs to turn its precharge devices off before the tail conducts (see the clock buffer's comment in spice/zw_latch.spice), so the edge was kept and the row stays open.
