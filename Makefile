@@ -24,6 +24,7 @@ plots:
 	python3 doc/plot_transfer.py $(SIGNED)/linearity/tt/linearity.txt doc/transfer.png
 	python3 doc/plot_nonlinearity.py $(SIGNED) doc/nonlinearity.png
 	python3 doc/plot_response.py $(SIGNED) doc/response.png
+	python3 doc/plot_calibration.py $(SIGNED)/startup/tt/startup.txt doc/calibration.png
 
 test: layout sar
 	python3 -m pytest -q tests

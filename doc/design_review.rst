@@ -130,7 +130,7 @@ The figures that no row of the specification holds come from the review bench (b
 
 A lone loop moves its vertex by about 1.3 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at every corner, and the input resistance under 20 kOhm.
 
-The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (the failure note Latch overshoot), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with that best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
+The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (the failure note Latch overshoot), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. With zw_sar in the bench, its own output cell clocks the latch with faster edges, and the figure is 2.025 V at ff_hot in the sign-off run. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with its best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
 
 The noise bench counts each device's contribution by its magnitude; the contributions that came out negative add up to 0.006 nA rms at tt, against 6.5 nA in all.
 

@@ -120,7 +120,7 @@ fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror devic
 | HD2, model (%) | 0.03 | 0.45 |
 | THD, model (%) | 0.44 | 0.63 |
 
-The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). On the same copy, `signoff sim signoff/zarwatt.toml linearity --corner tt,ss_cold,ff_hot` gives 4.32 %, 3.47 % and 4.84 % against the limit of 2.5 %, so the row is missed at every corner. The fault check itself, `signoff run signoff/zarwatt.toml --only faults`, reran the row on its patched copy with the same figures, but its clean reference run of every row did not finish within signoff's 60-minute time-out on two processes, so that check ended as an error there and has not been seen to pass; CI runs it on eight cores.
+The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). On the same copy, `signoff sim signoff/zarwatt.toml linearity --corner tt,ss_cold,ff_hot` gives 4.32 %, 3.47 % and 4.84 % against the limit of 2.5 %, so the row is missed at every corner. In the whole sign-off run of CI (`make test`, eight cores) the faults check passed with all three planted circuit and logic faults caught, this one by the nonlinearity row at every corner. A narrower `signoff run signoff/zarwatt.toml --only faults` on two processes first reruns every row on a clean copy and did not finish within signoff's 60-minute time-out there.
 
 ## What the model leaves out
 

@@ -1,0 +1,147 @@
+# zarwatt datasheet
+
+zarwatt is a four-quadrant current-mode multiplier IP for SKY130. It gives Iout = Ix*Iy/IB for input currents Ix and Iy of either sign up to 10 uA, with IB = 10 uA, so full scale is 10 uA in and 10 uA out. It forms the instantaneous power of a bidirectional load-switch and charger channel from a sensed current and a sensed voltage, and it nulls its own output offset once at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search.
+
+The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every loop device has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order error of a loop.
+
+## Block diagram
+
+```
+ VDDA 3.0-3.6 V                                                            VDDL 1.62-1.98 V
+ IBIAS 10 uA --[zw_bias]-- bias lines to every analog block
+ IX, IY --[zw_input]-- +-(Ix+Iy) --[zw_core: squarer 1, two loops]--+
+                      +-(Ix-Iy) --[         squarer 2, two loops]--+--[subtractor, S1 - S2]-- ocore
+ [zw_trimdac, (code - 31.5) x 40 nA, half-LSB cell] ---------------------------------------- ocore
+ ocore --[zw_steer]-- IOUT (run) or sense, 50 kOhm res_xhigh_po to VMID (calibration)
+ sense, VMID --[zw_preamp]--[zw_latch, StrongARM]-- comp
+ CLK, RST_N, comp --[zw_sar, sky130_fd_sc_hd]-- trim[5:0], cal, half (through zw_lshift to VDDA), cmp_clk, DONE, SATURATED
+```
+
+## Pins
+
+| Pin | Kind | Range | Notes |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog rail, 5 V devices only |
+| VDDL | supply | 1.62 to 1.98 V | logic rail: zw_sar, the latch, the preamp loads, the level shifters' inputs |
+| VSS | ground | 0 V | one substrate ground for both rails |
+| IBIAS | current in | 10 uA sunk | reference of every bias current |
+| IX, IY | current in | -10 to +10 uA | positive into the pin, held by a diode biased at 15 uA, under 20 kOhm |
+| VMID | voltage in | VDDA/2 | from outside; return of the load and the sense resistor, comparator reference |
+| IOUT | current out | -10 to +10 uA | positive out of the pin, into 2 kOhm res_high_po and 1 pF to VMID |
+| CLK | logic in | VDDL levels, 1 MHz | start-up clock |
+| RST_N | logic in | VDDL levels | low holds reset; its rising edge starts calibration |
+| DONE | logic out | VDDL levels | high once the trim code is final and the output is back on IOUT |
+| SATURATED | logic out | VDDL levels | high with DONE when the search ended at code 0 or 63, so the offset may lie beyond the trim range |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max |
+|---|---|---|---|
+| VDDA | 3.0 V | 3.3 V | 3.6 V |
+| VDDL | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -40 C | 27 C | 105 C |
+| IBIAS | | 10 uA | |
+| Ix, Iy | -10 uA | | +10 uA |
+| CLK | | 1 MHz | |
+| Load | | 2 kOhm res_high_po and 1 pF MIM to VMID | |
+
+The sign-off corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low). Eleven crossings of these ranges were also run once outside sign-off (the note Crossing corners).
+
+## Performance
+
+Every transistor figure below comes from one whole sign-off run as CI makes it (`make test`, which calls `signoff run signoff/zarwatt.toml`). The core is simulated as extracted from its layout, with capacitance, and every other block as its schematic with junction areas and estimated wire loads; the start-up logic runs as its routed netlist through d_cosim. Corner runs are without mismatch. The offset rows take 10 fixed-seed mismatch samples at each corner, so min and max there span 30 parts. Typical is tt without mismatch, or the range of its 10 samples.
+
+| Row | Limit | Min | Typical | Max | Worst at | Source |
+|---|---|---|---|---|---|---|
+| function, error at the four full-scale points | at most 10 % | 1.03 % | 1.03 % | 4.14 % | ss_cold | extracted core |
+| nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.91 % | 1.16 % | 1.61 % | ff_hot | extracted core |
+| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.73 % | 0.73 % | 3.75 % | ff_hot | extracted core |
+| offset after calibration | at most 150 nA | 0.1 nA | 0.1 to 27.8 nA | 46.2 nA | ff_hot, sample 2 | extracted core, 30 samples |
+| offset before trim (reported) | none | 17 nA | 35 to 513 nA | 636 nA | ss_cold | extracted core, 30 samples |
+| calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | every corner | extracted core, routed logic |
+| noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.48 nA | 6.71 nA | ff_hot | extracted core, `.noise` |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.60 MHz | 6.65 MHz | 6.76 MHz | ss_cold | extracted core |
+| power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.884 mW | | tt | extracted core |
+| headroom margin at the corner supply | at least 0 mV | 566 mV | 1085 mV | 1657 mV | ss_cold | extracted core |
+| stability, worst loop and input | at least 45 deg | 57.0 deg | 63.1 deg | 68.9 deg | ff_hot | extracted core |
+| model agreement, nonlinearity | at most 0.5 pp | | 0.008 pp | | tt | model against extracted core |
+| THD, Ix = 10 uA, Iy 20 uA p-p (stretch) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |
+| logic bench, failed checks | 0 | | 0 | | | RTL, Icarus |
+| reset test, unknown outputs | 0 | | 0 | | | RTL, Icarus |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | | 16.63 ns | | slow | routed zw_sar, OpenROAD |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.108 ns | | fast | routed zw_sar, OpenROAD |
+| detailed-routing violations | 0 | | 0 | | | routed zw_sar, OpenROAD |
+| 1.8 V device stress, v18_rating (the project's row) | at most 1.98 V | 1.67 V | 1.85 V | 2.03 V | ff_hot, missed | extracted core |
+
+The drawn core signs off on its own (`signoff run signoff/zw_core.toml`, the same CI): DRC clean, LVS match, 83,193 um2, and its product at the core's own pins 10.07, 10.37 and 9.80 uA against the ideal 10 uA at tt, ss_cold and ff_hot.
+
+Power is that of the analog blocks after calibration, from the power bench. The logic adds about 2.3 uW at 1 MHz, an estimate by OpenROAD's report_power on the routed zw_sar at the typical Liberty with the inputs toggling at 10 % (`make logic-power`).
+
+The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities (the note Model of errors and noise), so the 1.26 uA trim range is 4.5 sigma at ss_cold. The 10,000-draw runs of the model find no part beyond the trim range and none over 150 nA after calibration (worst 75 nA, ff_hot).
+
+## Calibration
+
+With both inputs at zero, zw_sar nulls the output offset once after reset. The comparator reads the sense node, where ocore meets the 50 kOhm res_xhigh_po to VMID, and comp is high when sense is above VMID, that is when too much current leaves ocore. The trim DAC adds (code - 31.5) x 40 nA to the current that leaves ocore, and during calibration the half-LSB cell takes 20 nA from it, so that the residual left in run mode is centred within +-20 nA plus the comparator's offset.
+
+| CLK rising edge after RST_N rises | Action |
+|---|---|
+| RST_N low | code 100000, cal and half low, output on IOUT, preamp off, DONE low |
+| 1, 2 | RST_N passes the two synchronising flops |
+| 3 | cal and half rise: ocore to the sense resistor, preamp and half-LSB cell on; sense settles for one cycle |
+| 4 | trial code 100000 stands; cmp_clk rises at the falling edge 0.5 us later and the latch decides |
+| 5 to 9 | the bit under trial is kept when comp is low and cleared when it is high, and the next bit is set; the latch decides again 0.5 us later |
+| 10 | bit 0 is kept or cleared; cal and half fall, ocore returns to IOUT, the preamp turns off |
+| 11 | DONE rises, and SATURATED with it if the code is 0 or 63 |
+
+DONE rises ten clock cycles after a release just before a rising edge and eleven after one just past it. The start-up bench releases RST_N 50 ns after a rising edge. A low RST_N at any time returns every output to its reset state at once and restarts the search.
+
+zw_sar (rtl/zw_sar.sv) goes through the kit's stock OpenROAD flow on sky130hd, and the start-up bench runs its routed netlist in ngspice through d_cosim (Icarus Verilog), with each output driven by the flow's own output cell, clkdlybuf4s15_1, as a transistor netlist on VDDL.
+
+The plot below is the start-up bench at tt in the same sign-off run: the trim code, sense against VMID with the comparator's clock and decision, and the load current.
+
+![Calibration at tt](calibration.png)
+
+## Curves
+
+The transfer, nonlinearity and response curves come from the sign-off run (`make test`, then `make plots`), with the core extracted from its layout. THD and the offset distributions come from the model (`make thd-sweep`, `make cal-stats`), described in the note Model of errors and noise.
+
+![Four-quadrant DC transfer at tt](transfer.png)
+
+![Deviation from the best-fit k Ix Iy over the grid](nonlinearity.png)
+
+![Response from Iy at Ix = 10 uA](response.png)
+
+The THD at Ix = 10 uA is mostly third harmonic, from each loop's approach to cut-off. At 20 uA p-p it is 0.44 % at tt, 0.30 % at ss_cold and 0.57 % at ff_hot (model bench at each corner).
+
+![THD against amplitude, model at tt](model_thd.png)
+
+The offset distributions come from 10,000 draws a corner through the search of zw_sar, with the offset sigma from the device sensitivities of the input stage and the extracted core, and the DAC steps, comparator offset and decision noise from block simulations at the corner. No draw of the 30,000 lies beyond the trim range or ends over 150 nA; the worst after trim is 73, 60 and 75 nA at tt, ss_cold and ff_hot.
+
+![Offset before and after calibration, model](model_calibration.png)
+
+## Layout
+
+The core (both squarers and the subtractor) is drawn by layout/zw_core.tcl from the kit's device generators: 83,193 um2, DRC clean in KLayout's deck and Magic's full rules, LVS match (`signoff run signoff/zw_core.toml`). The four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, with the NMOS halves in one deep n-well band and each loop's PMOS devices in an n-well tied to its own S. zw_sar is placed and routed by the kit's stock OpenROAD flow on an 80 x 80 um die. The other analog blocks are not drawn yet.
+
+![The drawn core](zw_core_layout.png)
+
+## Start-up logic
+
+zw_sar is synthesisable SystemVerilog (rtl/zw_sar.sv) on sky130_fd_sc_hd: 18 reset flops and 3 set flops, with the two-flop reset synchroniser. The kit's stock OpenROAD flow (flow/) places and routes it on an 80 x 80 um die, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate and a hold margin of 0.1 ns. The kit has no Liberty at exactly 1.62 or 1.98 V, so the slow corner is taken below VDDL's minimum. The flow puts clkdlybuf4s15_1 on every output port, and the start-up bench drives each analog control from that cell's transistor netlist.
+
+| Check | Figure | Run |
+|---|---|---|
+| self-checking bench, 491 calibrations from one seed (both ends of the range, beyond it, late comparator, unaligned releases, resets in mid-search and held long) | 0 failures | logic bench, RTL in Icarus |
+| reset test, clock undriven, stopped and running | 0 unknown outputs | logic bench, RTL in Icarus |
+| routed netlist against the RTL, 4000 cycles with random comp and resets | 0 mismatches | `make sar-lockstep`, in CI |
+| setup slack, worst of slow and fast | 16.63 ns | flow bench, routed layout |
+| hold slack, worst of slow and fast | 0.108 ns | flow bench, routed layout |
+| detailed-routing violations | 0 | flow bench, routed layout |
+
+## Model
+
+The Python model (model/) predicts the output from block simulations at the corner: each loop's simulated transfer curve with its approach to cut-off, the input stage's copy gains (HD2, "Design of a high-linear, high-precision analog multiplier, free from body effect", Section 3.1), the NMOS/PMOS transconductance mismatch of each loop (HD3, Section 3.2), the trim DAC's steps, the comparator's threshold and the output noise density. Against the whole circuit's 11 x 11 grid in the same run it gives 1.152 % nonlinearity where the transistors give 1.160 % at tt, a difference of 0.008 pp. The model runs the long records: THD against amplitude and 10,000 offset draws a corner through the search.
+
+## Open item
+
+The project's own row v18_rating bounds the widest spread among the StrongARM latch's nets at any instant to 1.98 V, the top of VDDL. At ff_hot, where VDDL is 1.98 V itself, the latch's inner nodes overshoot the rail by up to 45 mV at its clock edges, and the row reads 2.025 V; the crossings with VDDL at 1.98 V read up to 2.038 V. Three recorded attempts (the failure note Latch overshoot) did not bring it under the rail without slowing the decision, and the row stays open on the pending list. Every other row is met at every corner.
