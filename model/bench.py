@@ -102,6 +102,16 @@ def model_grid(model, code):
     return ix, iy, model.output(ix, iy, code)
 
 
+def search_blocks(folder, header, netlist):
+    """Trim DAC, preamp and comparator decks, and their fits."""
+    simulate(folder, "trim", decks.trim(header, netlist))
+    dac, weight_sigmas, zero_sigma, superposition = fit.trim_dac(folder, folder / "trim.sp", [Path(netlist)])
+    simulate(folder, "preamp", decks.preamp(header, netlist))
+    simulate(folder, "comparator", decks.comparator(header, netlist))
+    comparator = fit.comparator(folder, folder / "comparator.sp", [Path(netlist)])
+    return dac, weight_sigmas, zero_sigma, superposition, comparator
+
+
 def run_model(folder, header, netlist, corner):
     header, netlist = str(header), str(netlist)
 
@@ -111,11 +121,7 @@ def run_model(folder, header, netlist, corner):
     stage, input_residual = fit.input_stage(folder)
     simulate(folder, "chain", decks.chain(header, netlist, sensitivities=False))
     density, noise_simulated, noise_error = fit.noise(folder)
-    simulate(folder, "trim", decks.trim(header, netlist))
-    dac, weight_sigmas, zero_sigma, superposition = fit.trim_dac(folder, folder / "trim.sp", [Path(netlist)])
-    simulate(folder, "preamp", decks.preamp(header, netlist))
-    simulate(folder, "comparator", decks.comparator(header, netlist))
-    comparator = fit.comparator(folder, folder / "comparator.sp", [Path(netlist)])
+    dac, weight_sigmas, zero_sigma, superposition, comparator = search_blocks(folder, header, netlist)
     (folder / "whole").mkdir(exist_ok=True)
     whole_log = simulate(folder, "whole", decks.whole(header, netlist, ROOT))
 
@@ -189,11 +195,7 @@ def run_calibration(folder, header, netlist, corner):
     offset = float(operating["zero"][0])
     sigma, groups = fit.offset_sigma(folder, folder / "chain.sp", [Path(netlist)])
     density, _, _ = fit.noise(folder)
-    simulate(folder, "trim", decks.trim(header, netlist))
-    dac, weight_sigmas, zero_sigma, _ = fit.trim_dac(folder, folder / "trim.sp", [Path(netlist)])
-    simulate(folder, "preamp", decks.preamp(header, netlist))
-    simulate(folder, "comparator", decks.comparator(header, netlist))
-    comparator = fit.comparator(folder, folder / "comparator.sp", [Path(netlist)])
+    dac, weight_sigmas, zero_sigma, _, comparator = search_blocks(folder, header, netlist)
 
     data = {
         "corner": corner,
