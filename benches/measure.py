@@ -434,6 +434,17 @@ BENCHES = {
 }
 
 
+def report(figures, command):
+    """Prints each figure as 'name = value'; a figure that is not a finite number fails the command."""
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"{command}: not a number: {' '.join(bad)}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     bench = argv[1] if len(argv) == 2 else ""
     try:
@@ -448,10 +459,7 @@ def main(argv):
         message = " ".join(str(error).split())
         print(f"measure.py {bench}: {type(error).__name__}: {message}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, f"measure.py {bench}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@ Usage: bench.py [model|calibration]
 """
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -234,14 +233,7 @@ def main(argv):
         message = " ".join(str(error).split())
         print(f"bench.py {mode}: {type(error).__name__}: {message}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"bench.py {mode}: {name} is not a number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.report(figures, f"bench.py {mode}")
 
 
 if __name__ == "__main__":

@@ -680,3 +680,18 @@ def test_review_fails_without_full_range(tmp_path):
     write_table(tmp_path / "review_ac.txt", frequency=[1e5, 1e9], zmag=[1.0, 0.1])
     with pytest.raises(MeasureError, match="does not reach"):
         measure.review(tmp_path)
+
+
+# Printed figures
+
+def test_report_prints_each_figure(capsys):
+    assert measure.report({"gain_db": 20.0, "pole_mhz": 6.5}, "measure.py ac") == 0
+    assert capsys.readouterr().out.splitlines() == ["gain_db = 20", "pole_mhz = 6.5"]
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_report_refuses_a_figure_that_is_not_a_number(capsys, value):
+    assert measure.report({"gain_db": 20.0, "pole_mhz": value}, "measure.py ac") == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "pole_mhz" in printed.err
