@@ -322,6 +322,7 @@ module zw_avg_bench;
   endtask
 
   task automatic check_cycle;
+    logic want_d;
     case (phase)
       OFF: if (rst_n === 1'b1) check_off("mid-cycle");
       COUNTING: begin
@@ -329,10 +330,10 @@ module zw_avg_bench;
           fail($sformatf("avg %b hold %b in cycle %0d of a window", avg, hold, cycle));
         if (missed(chop !== (cycle >= window_cycles / 2)))
           fail($sformatf("chop %b in cycle %0d of %0d", chop, cycle, window_cycles));
-        if (missed(cycle == 0 && d !== 1'b0 && !result_due)) fail($sformatf("d %b in the first cycle after entry or clear", d));
-        if (missed(cycle == 0 && result_due && d !== !comp_at_edge))
-          fail($sformatf("d %b across a window boundary with comp %b", d, comp_at_edge));
-        if (missed(cycle != 0 && d !== !comp_at_edge)) fail($sformatf("d %b after comp %b", d, comp_at_edge));
+        // d low in the first cycle after entry or clear, else the inverse of the last decision
+        want_d = cycle == 0 && !result_due ? 1'b0 : !comp_at_edge;
+        if (missed(d !== want_d))
+          fail($sformatf("d %b in cycle %0d, expected %b (comp %b)", d, cycle, want_d, comp_at_edge));
       end
       CLEARING:
         if (missed(avg !== 1'b1 || hold !== 1'b1 || d !== 1'b0 || chop !== 1'b0))
