@@ -84,6 +84,7 @@ module zw_avg_bench;
   int  burst_cycles = 0;
   real sink_error = 0.0;       // reference's sink device against its source, chopped
   real applied_x = 0.0;        // input of the present cycle
+  int  session_cycle = 0;      // counted and clear cycles since entry
 
   // Behavioural integrator and comparator
 
@@ -93,11 +94,24 @@ module zw_avg_bench;
   real sense_na = 0.0;         // calibration: current into the sense resistor
   int  answer_ns = 100;        // comparator answer after cmp_clk rises
 
+  // scripted decisions: d at forced_value from session cycle forced_start for forced_length cycles,
+  // the other value in the cycles either side, alternating elsewhere
+  bit  forcing = 1'b0;
+  bit  forced_value = 1'b1;
+  int  forced_start = 0;
+  int  forced_length = 0;
+
+  function automatic bit forced_d(input int at_cycle);
+    if (at_cycle >= forced_start && at_cycle < forced_start + forced_length) forced_d = forced_value;
+    else if (at_cycle == forced_start - 1 || at_cycle == forced_start + forced_length) forced_d = !forced_value;
+    else forced_d = at_cycle % 2;
+  endfunction
+
   always @(posedge cmp_clk) begin : comparator
     logic decision;
     #1;
     if (cal === 1'b1) decision = sense_na + (real'(trim) - 31.5) * 40.0 - 20.0 > 0.0;
-    else if (avg === 1'b1 && hold === 1'b0) decision = vint > 0.0;
+    else if (avg === 1'b1 && hold === 1'b0) decision = forcing ? !forced_d(session_cycle + 1) : vint > 0.0;
     else begin
       fail($sformatf("comparator clocked with cal %b, avg %b, hold %b", cal, avg, hold));
       decision = 1'bx;
@@ -142,7 +156,6 @@ module zw_avg_bench;
   bit     last_d = 1'b0;
   bit     overrun = 1'b0;
   bit     comp_at_edge = 1'b0;
-  int     session_cycle = 0;       // counted and clear cycles since entry
 
   // result of the window just ended, due with valid in the next cycle
   bit     result_due = 1'b0;
@@ -159,7 +172,10 @@ module zw_avg_bench;
   real    vint_at_end = 0.0;
   bit     clamped_at_end = 1'b0;
   bit     chopped_error = 1'b0;
-  bit     skewed = 1'b0;           // a window with a chopped sink error since the last clear
+  bit     skewed = 1'b0;           // a chopped sink error or scripted decisions since the last clear
+  bit     window_forced = 1'b0;
+  bit     forced_at_end = 1'b0;
+  bit     after_forced = 1'b0;
   int     window_at_end = 256;
 
   // charge reported since the last clear, Iref T units
@@ -188,6 +204,7 @@ module zw_avg_bench;
     window_cycles = 256 << (2 * win);
     window_x_sum = 0.0;
     window_x_peak = 0.0;
+    window_forced = 1'b0;
   endtask
 
   task automatic clear_charge;
@@ -195,6 +212,7 @@ module zw_avg_bench;
     reported = 0.0;
     clamped = 1'b0;
     skewed = 1'b0;
+    after_forced = 1'b0;
   endtask
 
   // rising edge: the half cycle, then the window's count for the cycle just ended
@@ -209,6 +227,7 @@ module zw_avg_bench;
         run = cycle != 0 && d === last_d ? run + 1 : 1;
         if (run > RUN_LIMIT) overrun = 1'b1;
         last_d = d === 1'b1;
+        if (forcing) window_forced = 1'b1;
         window_x_sum += applied_x;
         if ($abs(applied_x) > window_x_peak) window_x_peak = $abs(applied_x);
         cycle++;
@@ -224,7 +243,8 @@ module zw_avg_bench;
           vint_at_end = vint;
           clamped_at_end = clamped;
           chopped_error = sink_error != 0.0;
-          if (chopped_error) skewed = 1'b1;
+          forced_at_end = window_forced;
+          if (chopped_error || window_forced) skewed = 1'b1;
           window_at_end = window_cycles;
           windows++;
           if (want_over) begin
@@ -298,6 +318,11 @@ module zw_avg_bench;
     end
     if (want_over) begin
       clear_charge();
+      return;
+    end
+    // scripted decisions leave Cint off balance into the next window too
+    if (forced_at_end || after_forced) begin
+      after_forced = forced_at_end;
       return;
     end
 
@@ -483,6 +508,26 @@ module zw_avg_bench;
     do @(edge_done); while (session_cycle < burst_start + burst_cycles);
     hold_input("overload at WIN 1, after", 0.45, 2);
     burst_cycles = 0;
+
+    // runs of d at the limit: 32 cycles leave over low, 33 raise it, and a run across a window
+    // boundary counts in each window apart
+    for (int index = 0; index < 5; index++) begin
+      bit want;
+      hold_input($sformatf("scripted run %0d", index), 0.1, 1);
+      forced_value = index % 2;
+      forced_length = index < 4 ? 32 + index / 2 : 40;
+      forced_start = session_cycle + 1 + (index < 4 ? 100 + 7 * index : window_cycles - 20);
+      forcing = 1'b1;
+      to_last_cycle();
+      if (index == 4) to_last_cycle();
+      forcing = 1'b0;
+      @(edge_done);
+      #(HALF_NS);
+      want = forced_length > RUN_LIMIT && index < 4;
+      if (missed(over !== want || valid !== 1'b1))
+        fail($sformatf("over %b valid %b after a run of %0d cycles of d %b", over, valid, forced_length,
+                       forced_value));
+    end
 
     // MODE low in mid-window, then back: a new entry, first valid one window later
     set_window(0);
