@@ -1,8 +1,8 @@
-"""Logic bench of zw_sar: the self-checking bench and the reset test, in Icarus Verilog.
+"""Logic bench of zw_logic: the self-checking benches and the reset test, in Icarus Verilog.
 
-Compiles and runs each test with iverilog -g2012 and prints its count as the figures
-failures and unknown_outputs. Exits non-zero when a tool is missing, a compile or run
-fails, or a test's summary line is missing or garbled.
+Compiles and runs each test with iverilog -g2012 and prints the figures failures (the sum over
+the benches of zw_sar and zw_avg) and unknown_outputs. Exits non-zero when a tool is missing, a
+compile or run fails, or a test's summary line is missing or garbled.
 """
 
 import argparse
@@ -14,12 +14,17 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "zw_sar.sv"
+RTL_DIR = ROOT / "rtl"
+RTL_FILES = ("zw_sar.sv", "zw_avg.sv", "zw_logic.sv")
+BENCHES = ROOT / "benches" / "logic"
+# name, bench, figure, RTL files it needs
 TESTS = (
-    ("zw_sar_bench", ROOT / "benches" / "logic" / "zw_sar_bench.sv", "failures"),
-    ("zw_sar_reset", ROOT / "benches" / "logic" / "zw_sar_reset.sv", "unknown_outputs"),
+    ("zw_sar_bench", BENCHES / "zw_sar_bench.sv", "failures", ("zw_sar.sv",)),
+    ("zw_avg_bench", BENCHES / "zw_avg_bench.sv", "failures", RTL_FILES),
+    ("zw_logic_reset", BENCHES / "zw_logic_reset.sv", "unknown_outputs", RTL_FILES),
 )
-RUN_TIMEOUT_S = 120
+FIGURES = ("failures", "unknown_outputs")
+RUN_TIMEOUT_S = 300
 
 
 class LogicError(Exception):
@@ -49,14 +54,15 @@ def run(command, what, timeout=None):
     return result.stdout
 
 
-def logic_test(name, bench, figure, rtl, work):
+def logic_test(name, bench, figure, sources, work):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"missing tool: {tool}")
-    if not rtl.is_file():
-        raise LogicError(f"missing RTL: {rtl}")
+    for source in sources:
+        if not source.is_file():
+            raise LogicError(f"missing RTL: {source}")
     compiled = work / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(compiled), str(rtl), str(bench)], "compile")
+    run(["iverilog", "-g2012", "-o", str(compiled), *map(str, sources), str(bench)], "compile")
     output = run(["vvp", "-n", str(compiled)], "run", timeout=RUN_TIMEOUT_S)
     (work / f"{name}.log").write_text(output)
     count = summary(output, figure)
@@ -68,19 +74,24 @@ def logic_test(name, bench, figure, rtl, work):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--rtl", type=Path, default=RTL_DIR, help="folder holding " + ", ".join(RTL_FILES))
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/logic")))
     args = parser.parse_args(argv)
     args.work.mkdir(parents=True, exist_ok=True)
     figures = {}
     errors = []
-    for name, bench, figure in TESTS:
+    for name, bench, figure, files in TESTS:
         try:
-            figures[figure] = logic_test(name, bench, figure, args.rtl, args.work)
+            count = logic_test(name, bench, figure, [args.rtl / file for file in files], args.work)
         except LogicError as error:
             errors.append(f"{name}: {error}")
-    for figure, count in figures.items():
-        print(f"{figure} = {count}")
+            continue
+        figures[figure] = figures.get(figure, 0) + count
+    # a figure is printed only when every test behind it ran
+    failed = {figure for name, _, figure, _ in TESTS if any(error.startswith(f"{name}:") for error in errors)}
+    for figure in FIGURES:
+        if figure in figures and figure not in failed:
+            print(f"{figure} = {figures[figure]}")
     for error in errors:
         print(f"error: {error}", file=sys.stderr)
     return 1 if errors else 0

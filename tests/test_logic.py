@@ -1,6 +1,7 @@
 """Tests of benches/run_logic.py: summary parsing, and runs that must fail or give a known count."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import run_logic  # noqa: E402
 from run_logic import LogicError, summary  # noqa: E402
+
+DONE_UNKNOWN = 5
 
 
 @pytest.mark.parametrize("count", [0, 2, 4, 17])
@@ -64,29 +67,74 @@ def test_missing_tool_fails(tmp_path):
     assert "failures =" not in result.stdout
 
 
+def rtl_copy(tmp_path, file=None, old=None, new=None):
+    """The RTL folder copied, with one edit to one file."""
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    for name in run_logic.RTL_FILES:
+        shutil.copy(run_logic.RTL_DIR / name, folder / name)
+    if file is not None:
+        source = (folder / file).read_text()
+        assert source.count(old) == 1
+        (folder / file).write_text(source.replace(old, new))
+    return folder
+
+
 def test_missing_rtl_fails(tmp_path):
-    result = run_script(tmp_path, "--rtl", str(tmp_path / "absent.sv"))
+    result = run_script(tmp_path, "--rtl", str(tmp_path / "absent"))
     assert result.returncode != 0
     assert "missing RTL" in result.stderr
+    assert "failures =" not in result.stdout
+
+
+def test_one_missing_rtl_file_fails(tmp_path):
+    folder = rtl_copy(tmp_path)
+    (folder / "zw_avg.sv").unlink()
+    result = run_script(tmp_path, "--rtl", str(folder))
+    assert result.returncode != 0
+    assert "missing RTL" in result.stderr
+    # zw_sar's bench ran, but failures is no longer the whole sum
+    assert "failures =" not in result.stdout
+    assert "unknown_outputs =" not in result.stdout
 
 
 def test_compile_error_fails(tmp_path):
-    broken = tmp_path / "zw_sar.sv"
-    broken.write_text(run_logic.RTL.read_text().replace("endmodule", ""))
-    result = run_script(tmp_path, "--rtl", str(broken))
+    folder = rtl_copy(tmp_path, "zw_sar.sv", "endmodule", "")
+    result = run_script(tmp_path, "--rtl", str(folder))
     assert result.returncode != 0
     assert "compile: exit" in result.stderr
     assert "failures =" not in result.stdout
 
 
 def test_done_without_reset_gives_known_counts(tmp_path):
-    # done left out of the reset: unknown in the four reset phases and the first calibration
-    reset_line = "      done      <= 1'b0;\n    end else"
-    source = run_logic.RTL.read_text()
-    assert reset_line in source
-    variant = tmp_path / "zw_sar.sv"
-    variant.write_text(source.replace(reset_line, "    end else"))
-    result = run_script(tmp_path, "--rtl", str(variant))
+    # done left out of zw_sar's reset: done, saturated and every averaging output that follows done
+    folder = rtl_copy(tmp_path, "zw_sar.sv", "      done      <= 1'b0;\n    end else", "    end else")
+    result = run_script(tmp_path, "--rtl", str(folder))
+    assert result.returncode == 0, result.stderr
+    assert summary(result.stdout, "unknown_outputs") == DONE_UNKNOWN
+    assert summary(result.stdout, "failures") > 0
+
+
+def test_over_without_reset_gives_known_counts(tmp_path):
+    # over left out of zw_avg's reset: unknown in the four reset phases and until the synchroniser
+    # lets zw_avg's own clear run in the calibration
+    folder = rtl_copy(tmp_path, "zw_avg.sv", "      over    <= 1'b0;\n    end else if (!active) begin",
+                      "    end else if (!active) begin")
+    result = run_script(tmp_path, "--rtl", str(folder))
     assert result.returncode == 0, result.stderr
     assert summary(result.stdout, "unknown_outputs") == 5
     assert summary(result.stdout, "failures") > 0
+
+
+def test_planted_fault_is_caught(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    patch = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "avg_d_polarity.patch")],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    result = subprocess.run([sys.executable, str(copy / "benches" / "run_logic.py"), "--work", str(tmp_path / "work")],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert summary(result.stdout, "failures") > 0
+    assert summary(result.stdout, "unknown_outputs") == 0
