@@ -105,7 +105,8 @@ SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # the kit's functional models; UNIT_DELAY gives each flop a 1 ns clock-to-output
 SC_MODELS := -DFUNCTIONAL '-DUNIT_DELAY=\#1' $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 OUTPUT_CELL := sky130_fd_sc_hd__clkdlybuf4s15_1
-OUTPUT_PORTS := 33
+# average[0] is always 0 ((2 count - N) 16384 / N is even), so the flow ties it by conb_1's LO
+OUTPUT_PORTS := 32
 
 .PHONY: flow cosim cosim-rtl lockstep logic-power
 
@@ -127,7 +128,9 @@ build/cosim/zw_logic.vvp: benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
 	mkdir -p build/cosim
 	@# spice/zarwatt.spice models each output port's driver as this cell
 	test $$(grep -c '$(OUTPUT_CELL) output' $(LOGIC_NETLIST)) -eq $(OUTPUT_PORTS) || \
-	  { echo "the flow's output buffers are no longer $(OUTPUT_CELL) on all $(OUTPUT_PORTS) outputs; update spice/zarwatt.spice" >&2; exit 1; }
+	  { echo "the flow's output buffers are no longer $(OUTPUT_CELL) on $(OUTPUT_PORTS) outputs; update spice/zarwatt.spice" >&2; exit 1; }
+	grep -q 'sky130_fd_sc_hd__conb_1 .*(\.LO(average\[0\]));' $(LOGIC_NETLIST) || \
+	  { echo "average[0] is no longer tied low by conb_1; update spice/zarwatt.spice" >&2; exit 1; }
 	iverilog -g2012 $(SC_MODELS) -s zw_logic_cosim -o $@ benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
 
 build/cosim/zw_logic_rtl.vvp: benches/zw_logic_cosim.sv $(RTL)

@@ -7,7 +7,7 @@
 module zw_logic_lockstep;
 
   localparam int RANDOM_CYCLES = 4000;
-  localparam int WINDOW_CYCLES = 4200;   // about four windows at WIN 0, then three at WIN 1
+  localparam int WINDOW_CYCLES = 5300;   // about four windows at WIN 0, then three at WIN 1
   localparam int Period = 1000;          // 1 MHz
   localparam int Half = Period / 2;
   localparam int Shown = 10;             // mismatches printed in full
@@ -97,7 +97,7 @@ module zw_logic_lockstep;
     if (mismatches != 0) $fatal(1, "gate-level netlist differs from the RTL");
     if (searches == 0 || cut_short == 0 || saturations == 0)
       $fatal(1, "the run missed a finished, a saturated or a cut-short search");
-    if (results[0] < 3 || results[1] < 2 || overs == 0)
+    if (results[0] < 3 || results[1] < 3 || overs == 0)
       $fatal(1, "the run missed whole windows at WIN 0 or 1, or a window with over");
     $finish;
   end
