@@ -2,17 +2,31 @@
 CONFIG := signoff/zarwatt.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all transfer calibration plots test review offset-samples crossings layout layout-png clean
+.PHONY: all transfer calibration plots test review offset-samples crossings layout layout-png clean venv
 
-all: layout sar transfer calibration
+all: venv layout cosim transfer calibration
+
+# Python for every step, signoff's post scripts included, from build/venv.
+# Made from the system interpreter, since pyenv shims need a HOME of their own.
+VENV := build/venv
+PY_PACKAGES := numpy scipy pytest matplotlib
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PY_PACKAGES)
+	touch $@
 
 # four-quadrant transfer on the 11 x 11 grid, and its plot
 transfer: layout
 	$(SIM) linearity --corner tt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
-# one calibration by the routed zw_sar through d_cosim, and its plot
-calibration: layout sar
+# one calibration by the routed zw_logic through d_cosim, and its plot
+calibration: layout cosim
 	mkdir -p build
 	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
 	grep -q "row calibration_time, met" build/calibration.txt
@@ -20,22 +34,22 @@ calibration: layout sar
 
 # datasheet curves from the last whole sign-off run (make test)
 SIGNED := build/signoff/zarwatt/spec
-plots:
+plots: venv
 	python3 doc/plot_transfer.py $(SIGNED)/linearity/tt/linearity.txt doc/transfer.png
 	python3 doc/plot_nonlinearity.py $(SIGNED) doc/nonlinearity.png
 	python3 doc/plot_response.py $(SIGNED) doc/response.png
 	python3 doc/plot_calibration.py $(SIGNED)/startup/tt/startup.txt doc/calibration.png
 
-test: layout sar
+test: venv layout cosim
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/zw_core.toml
-	$(MAKE) sar-lockstep
+	$(MAKE) lockstep
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
-offset-samples: layout sar
+offset-samples: venv layout cosim
 	mkdir -p build
 	for corner in tt ss_cold; do \
 	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
@@ -48,14 +62,14 @@ MODEL_RUN := build/model_tt/spec/model/tt
 CAL_RUNS := $(foreach corner,tt ss_cold ff_hot,build/cal/spec/model_calibration/$(corner))
 
 # THD against amplitude at Ix = 10 uA and the grid against the whole circuit, model bench at tt
-thd-sweep: layout
+thd-sweep: venv layout
 	mkdir -p build
 	$(SIM) model --corner tt --out build/model_tt
 	python3 model/records.py thd $(MODEL_RUN) doc/model_thd.png | tee build/thd_sweep.txt
 	python3 model/records.py grid $(MODEL_RUN) doc/model_grid.png | tee -a build/thd_sweep.txt
 
 # 10,000 offset draws a corner through the start-up search; about 2 CPU minutes
-cal-stats: layout
+cal-stats: venv layout
 	mkdir -p build
 	$(SIM) model_calibration --corner tt,ss_cold,ff_hot -j 2 --out build/cal
 	python3 model/records.py calibration doc/model_calibration.png $(CAL_RUNS) | tee build/cal_stats.txt
@@ -66,7 +80,7 @@ CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_res_high,ss_cold_res_low,rails_hi_lo,rails_lo_hi
 CROSS_BENCHES := transfer stability ac input core trimdac steer comparator
 
-crossings: layout sar
+crossings: venv layout cosim
 	mkdir -p build
 	$(CROSS) startup --corner $(CROSS_CORNERS) --samples 0 -j 2 --out build/cross_startup 2>&1 | tee build/cross_startup.txt
 	for bench in $(CROSS_BENCHES); do \
@@ -75,11 +89,11 @@ crossings: layout sar
 
 # logic: the self-checking benches and the reset test, in Icarus
 .PHONY: logic
-logic:
+logic: venv
 	python3 benches/run_logic.py --work build/logic
 
 # design review figures of one loop and the pair, recorded in doc/design_review.rst
-review: layout
+review: venv layout
 	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done
 
 # drawn core, from the kit's device generators

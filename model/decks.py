@@ -235,11 +235,12 @@ echo "threshold = $&threshold" >> comparator_values.txt
 # The linearity bench's circuit and grid: fixture, trim at zero input, 11 x 11 DC points
 WHOLE = """* zarwatt model: the whole circuit on the 11 x 11 grid, as the linearity bench runs it
 @top@.include @root@/benches/fixture.sp
+.include @root@/benches/grid.sp
 .include @root@/benches/trim.sp
 .control
 set wr_singlescale
 set wr_vecnames
-dc iix -10u 10u 2u iiy -10u 10u 2u
+dc vstep 0 120 1
 let ix = i(vmx)
 let iy = i(vmy)
 let iout = i(vmeas)
