@@ -142,3 +142,15 @@ sar-lockstep: build/sar/zw_sar_gates.v benches/zw_sar_lockstep.sv benches/zw_sar
 	  benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv build/sar/zw_sar_gates.v
 	vvp -n build/sar/lockstep.vvp > build/sar/lockstep.txt; status=$$?; cat build/sar/lockstep.txt; test $$status -eq 0
 	grep -q '^mismatches = 0$$' build/sar/lockstep.txt
+
+# mismatch budget of the averaging reference at the three corners, outside CI
+# signoff writes each corner's deck and voids the run, because sens makes BSIM4 report errors
+# for the parameters it perturbs; ngspice then runs each deck as written.
+.PHONY: avgref-budget
+AVGREF_SENS := build/avgref_sens/spec/avgref_sens
+avgref-budget:
+	-signoff sim benches/blocks/blocks.toml avgref_sens --corner tt,ss_cold,ff_hot -j 2 --out build/avgref_sens
+	for corner in tt ss_cold ff_hot; do \
+	  (cd $(AVGREF_SENS)/$$corner && ngspice -b run.sp > ngspice.log 2>&1) || exit 1; \
+	  echo "$$corner:"; python3 benches/avgref_budget.py $(AVGREF_SENS)/$$corner || exit 1; \
+	done

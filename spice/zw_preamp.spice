@@ -1,7 +1,21 @@
 * zarwatt comparator preamplifier
-.subckt zw_preamp VDDA VDDL VSS vbn vcn en enb inp inm outp outm
+.subckt zw_preamp VDDA VDDL VSS vbn vcn cal calb avg avgb sense vint inm outp outm
+* on in calibration (cal: full tail, input sense) and in averaging (avg: half-unit tail, input vint)
 
-* VDDA is not used inside: the pair sits in the substrate, the loads return to VDDL
+* The pair sits in the substrate and the loads return to VDDL; VDDA feeds the control and selector.
+
+* enable: enb = not (cal or avg)
+xorp1 ena cal VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xorp2 enb avg ena VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xorn1 enb cal VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xorn2 enb avg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input selector: sense in calibration, vint in averaging
+* Small gates: they add under 2 kOhm to the 50 kOhm sense source and a few fF to its node.
+xssn sense cal inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xssp sense calb inp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsvn vint avg inp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsvp vint avgb inp VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, 600 um2 a side for 0.47 mV sigma, wide and short for gm/Id near 19
 * Bulk at VSS on purpose. With the bulk on the common source, VGS fell to 0.6 V at ff_hot and
@@ -40,9 +54,15 @@ xc1 tc vcn t1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xt2 t2 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xc2 tc vcn t2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* enable in series with the tail
+* enable in series with the tail, calibration only
 * Switching the cascode gates instead pulled the shared vcn line down by 0.5 V at each enable.
-xen cs en tc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xen cs cal tc VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* averaging tail, half a bias unit (5 uA), with its own enable
+* Steps of vint are hundreds of millivolts, so a quarter of the calibration tail decides them.
+xta ta vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xca tca vcn ta VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xena cs avg tca VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wires
 cwc cs VSS 50f

@@ -1,6 +1,7 @@
-* comparator: preamp and latch, trip point, gain, decision time, currents, 1.8 V stress
+* comparator: preamp and latch, trip point, gain, decision time, currents, 1.8 V stress;
+* then averaging mode: decisions on vint, decision time and current
 
-.param dv=0 dstep=0 enstart=1 enrise=1
+.param dv=0 dstep=0 enstart=1 enrise=1 avgv=0 va=0
 
 * supplies, preamp pins on their own for current
 vdda vdda 0 {vdd}
@@ -19,7 +20,17 @@ rmid mid inm 1k
 vsen sen 0 pulse({vdd/2+dv-dstep} {vdd/2+dv+dstep} 1.1u 5n 5n 995n 2u) ac 1
 rsen sen inp 50k
 
-* enable at VDDA level
+* vint, toggling va around VMID at each falling clock edge, from the integrator through 1 kOhm
+vvin vinr 0 pulse({vdd/2-va} {vdd/2+va} 1u 5n 5n 995n 2u)
+rvin vinr vint 1k
+
+* avg at VDDA level
+vavg avgr 0 {avgv*vdd}
+vavgb avgbr 0 {(1-avgv)*vdd}
+ravg avgr avg 1k
+ravgb avgbr avgb 1k
+
+* cal at VDDA level
 ven enr 0 pulse({enstart*vdd} {vdd} {enrise} 5n 5n 1 2)
 venb enbr 0 pulse({(1-enstart)*vdd} 0 {enrise} 5n 5n 1 2)
 ren enr en 1k
@@ -29,7 +40,7 @@ renb enbr enb 1k
 vclk clkr 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 rclk clkr clk 200
 
-xp pvdda pvddl 0 vbn vcn en enb inp inm outp outm zw_preamp
+xp pvdda pvddl 0 vbn vcn en enb avg avgb inp vint inm outp outm zw_preamp
 xl vddl 0 clk outp outm comp zw_latch
 
 * next stage: SAR flip-flop input and route
@@ -158,5 +169,52 @@ foreach net clk outp outm comp xl.ck xl.ckb xl.gp xl.gm xl.tail xl.di1 xl.di2 xl
 end
 let max_v18_v = vecmax(hi - lo)
 echo "max_v18_v = $&max_v18_v"
+
+* averaging: cal low, avg high, vint 300 mV and then 5 mV either side of VMID, decided at
+* clock rises 1.5, 2.5, 3.5 and 4.5 us, 500 ns after each step
+alterparam dv = 0
+alterparam dstep = 0
+alterparam enstart = 0
+alterparam enrise = 1
+alterparam avgv = 1
+set errors = 0
+set decide = 0
+set stress = 0
+set preamp_avg = 0
+foreach amp 0.3 0.005
+  alterparam va = $amp
+  reset
+  tran 0.5n 5u
+  let half = v(vddl)[0]/2
+  * expected: high, low, high, low
+  meas tran c1 find v(comp) at=1.95u
+  meas tran c2 find v(comp) at=2.95u
+  meas tran c3 find v(comp) at=3.95u
+  meas tran c4 find v(comp) at=4.95u
+  let nerr = $errors + (c1 lt half) + (c2 gt half) + (c3 lt half) + (c4 gt half)
+  set errors = "$&nerr"
+  meas tran t2 trig v(clk) val=$&half rise=2 targ v(comp) val=$&half rise=1 td=1.4u
+  meas tran t3 trig v(clk) val=$&half rise=3 targ v(comp) val=$&half fall=1 td=2.4u
+  meas tran t4 trig v(clk) val=$&half rise=4 targ v(comp) val=$&half rise=1 td=3.4u
+  meas tran t5 trig v(clk) val=$&half rise=5 targ v(comp) val=$&half fall=1 td=4.4u
+  let worst = max(1e9*max(max(t2, t3), max(t4, t5)), $decide)
+  set decide = "$&worst"
+  let ipre = vpl#branch + vpa#branch
+  meas tran avg_on avg ipre from=1u to=5u
+  let iavg = max(avg_on*1e6, $preamp_avg)
+  set preamp_avg = "$&iavg"
+  let hi = v(vddl)
+  let lo = 0*v(vddl)
+  foreach net clk outp outm comp xl.ck xl.ckb xl.gp xl.gm xl.tail xl.di1 xl.di2 xl.a1 xl.a2 xl.b1 xl.b2 xl.q xl.qb
+    let hi = (hi + v($net) + abs(hi - v($net)))/2
+    let lo = (lo + v($net) - abs(lo - v($net)))/2
+  end
+  let worst_stress = max(vecmax(hi - lo), $stress)
+  set stress = "$&worst_stress"
+end
+echo "avg_errors = $errors"
+echo "avg_decide_ns = $decide"
+echo "preamp_avg_ua = $preamp_avg"
+echo "max_v18_avg_v = $stress"
 .endc
 .end
