@@ -72,10 +72,14 @@ foreach level 0 0.05 -0.05
   let chopped_asym_pct = 100*((up0 + up1)/2 + (dn0 + dn1)/2)/((iref_up_ua + iref_down_ua)/2e6)
   let ratio = (iref_up_ua + iref_down_ua)/2/10
   let gain_error_pct = 100*(ratio/1.25 - 1)
-  let vdda_on_ua = -1e6*(ilow + ihigh)/2
-  let vdda_dlow_ua = -1e6*ilow
-  let vdda_dhigh_ua = -1e6*ihigh
-  let vdda_off_na = -1e9*ioff
+  let vdda_on_ua = 1e6*(ilow + ihigh)/2
+  let vdda_dlow_ua = 1e6*ilow
+  let vdda_dhigh_ua = 1e6*ihigh
+  let vdda_off_na = 1e9*ioff
+  * a late edge moves charge from one state to the next; a pair of edges keeps only what the
+  * switches inject and the idle nodes take back
+  let q_pair_chop_low_fc = q_rise0 + q_fall0
+  let q_pair_chop_high_fc = q_rise1 + q_fall1
   let q_edge_fc = max(max(max(abs(q_rise0), abs(q_fall0)), max(abs(q_rise1), abs(q_fall1))), abs(q_chop))
 
   if $runs = 0
@@ -96,6 +100,8 @@ foreach level 0 0.05 -0.05
     echo "q_fall_chop_high_fc = $&q_fall1"
     echo "q_chop_fc = $&q_chop"
     echo "q_edge_fc = $&q_edge_fc"
+    echo "q_pair_chop_low_fc = $&q_pair_chop_low_fc"
+    echo "q_pair_chop_high_fc = $&q_pair_chop_high_fc"
     set base_up = "$&iref_up_ua"
     set base_down = "$&iref_down_ua"
   else
