@@ -162,3 +162,15 @@ lockstep: build/cosim/zw_logic_gates.v benches/zw_logic_lockstep.sv benches/zw_l
 	  benches/zw_logic_lockstep.sv benches/zw_logic_cosim.sv $(RTL) build/cosim/zw_logic_gates.v
 	vvp -n build/cosim/lockstep.vvp > build/cosim/lockstep.txt; status=$$?; cat build/cosim/lockstep.txt; test $$status -eq 0
 	grep -q '^mismatches = 0$$' build/cosim/lockstep.txt
+
+# mismatch budget of the averaging reference at the three corners, outside CI
+# signoff writes each corner's deck and voids the run, because sens makes BSIM4 report errors
+# for the parameters it perturbs; ngspice then runs each deck as written.
+.PHONY: avgref-budget
+AVGREF_SENS := build/avgref_sens/spec/avgref_sens
+avgref-budget: venv
+	-signoff sim benches/blocks/blocks.toml avgref_sens --corner tt,ss_cold,ff_hot -j 2 --out build/avgref_sens
+	for corner in tt ss_cold ff_hot; do \
+	  (cd $(AVGREF_SENS)/$$corner && ngspice -b run.sp > ngspice.log 2>&1) || exit 1; \
+	  echo "$$corner:"; python3 benches/avgref_budget.py $(AVGREF_SENS)/$$corner || exit 1; \
+	done

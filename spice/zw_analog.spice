@@ -15,10 +15,12 @@ xlsc VDDA VDDL VSS cal calh calhb zw_lshift
 xlsh VDDA VDDL VSS half halfh halfhb zw_lshift
 
 xdac VDDA VSS IBIAS vcn vbp vcp t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b halfh halfhb ocore zw_trimdac
-xsteer VDDA VSS ocore IOUT sense VMID calh calhb zw_steer
+* averaging controls held off, with sum and vint where zw_avgint parks them when off:
+* the averaging blocks are not wired into this level yet
+xsteer VDDA VSS ocore IOUT sense VMID VMID calh calhb VSS VDDA zw_steer
 
 * comparator, preamp on only in calibration
-xpre VDDA VDDL VSS IBIAS vcn calh calhb sense VMID outp outm zw_preamp
+xpre VDDA VDDL VSS IBIAS vcn calh calhb VSS VDDA sense VMID VMID outp outm zw_preamp
 xlatch VDDL VSS cmp_clk outp outm comp zw_latch
 
 * ocore and sense cross the die between core, DAC and steering
