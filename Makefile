@@ -4,7 +4,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all transfer calibration plots test review offset-samples crossings layout layout-png clean venv
 
-all: venv layout cosim transfer calibration
+all: venv layout sar transfer calibration
 
 # Python for every step, signoff's post scripts included, from build/venv.
 # Made from the system interpreter, since pyenv shims need a HOME of their own.
@@ -25,8 +25,8 @@ transfer: layout
 	$(SIM) linearity --corner tt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
-# one calibration by the routed zw_logic through d_cosim, and its plot
-calibration: layout cosim
+# one calibration by the routed zw_sar through d_cosim, and its plot
+calibration: layout sar
 	mkdir -p build
 	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
 	grep -q "row calibration_time, met" build/calibration.txt
@@ -40,16 +40,16 @@ plots: venv
 	python3 doc/plot_response.py $(SIGNED) doc/response.png
 	python3 doc/plot_calibration.py $(SIGNED)/startup/tt/startup.txt doc/calibration.png
 
-test: venv layout cosim
+test: venv layout sar
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 	signoff run signoff/zw_core.toml
-	$(MAKE) lockstep
+	$(MAKE) sar-lockstep
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # pre-trim offset over 30 fixed-seed mismatch samples at tt and ss_cold, outside CI
-offset-samples: venv layout cosim
+offset-samples: venv layout sar
 	mkdir -p build
 	for corner in tt ss_cold; do \
 	  $(SIM) startup --corner $$corner --samples 30 -j 3 --out build/offset_samples_$$corner | tee build/offset_samples_$$corner.txt; \
@@ -80,7 +80,7 @@ CROSS := signoff sim benches/crossings.toml
 CROSS_CORNERS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_res_high,ss_cold_res_low,rails_hi_lo,rails_lo_hi
 CROSS_BENCHES := transfer stability ac input core trimdac steer comparator
 
-crossings: venv layout cosim
+crossings: venv layout sar
 	mkdir -p build
 	$(CROSS) startup --corner $(CROSS_CORNERS) --samples 0 -j 2 --out build/cross_startup 2>&1 | tee build/cross_startup.txt
 	for bench in $(CROSS_BENCHES); do \
@@ -112,56 +112,50 @@ layout-png: build/layout/zw_core.gds
 clean:
 	rm -rf build
 
-# zw_logic: routed netlist from the flow, its d_cosim builds and the lock-step run against the RTL
-RTL := rtl/zw_sar.sv rtl/zw_avg.sv rtl/zw_logic.sv
-LOGIC_NETLIST := build/flow/results/sky130hd/zw_logic/base/6_final.v
+# zw_sar: routed netlist from the flow, its d_cosim builds and the lock-step run against the RTL
+SAR_NETLIST := build/flow/results/sky130hd/zw_sar/base/6_final.v
 SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # the kit's functional models; UNIT_DELAY gives each flop a 1 ns clock-to-output
 SC_MODELS := -DFUNCTIONAL '-DUNIT_DELAY=\#1' $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
-OUTPUT_CELL := sky130_fd_sc_hd__clkdlybuf4s15_1
-# average[0] is always 0 ((2 count - N) 16384 / N is even), so the flow ties it by conb_1's LO
-OUTPUT_PORTS := 32
 
-.PHONY: flow cosim cosim-rtl lockstep logic-power
+.PHONY: flow sar sar-rtl sar-lockstep logic-power
 
 flow:
 	sh flow/run.sh
 
-$(LOGIC_NETLIST): $(RTL) flow/config.mk flow/zw_logic.sdc flow/corner_slack.tcl flow/run.sh
+$(SAR_NETLIST): rtl/zw_sar.sv flow/config.mk flow/zw_sar.sdc flow/corner_slack.tcl flow/run.sh
 	sh flow/run.sh
 
-cosim: build/cosim/zw_logic.vvp
+sar: build/sar/zw_sar.vvp
 
-# the routed zw_logic's power at the typical Liberty, an estimate by OpenROAD
-logic-power: $(LOGIC_NETLIST)
-	RESULTS=build/flow/results/sky130hd/zw_logic/base openroad -exit -no_init flow/power.tcl
+# the routed zw_sar's power at the typical Liberty, an estimate by OpenROAD
+logic-power: $(SAR_NETLIST)
+	RESULTS=build/flow/results/sky130hd/zw_sar/base openroad -exit -no_init flow/power.tcl
 
-cosim-rtl: build/cosim/zw_logic_rtl.vvp
+sar-rtl: build/sar/zw_sar_rtl.vvp
 
-build/cosim/zw_logic.vvp: benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
-	mkdir -p build/cosim
+build/sar/zw_sar.vvp: benches/zw_sar_cosim.sv $(SAR_NETLIST)
+	mkdir -p build/sar
 	@# spice/zarwatt.spice models each output port's driver as this cell
-	test $$(grep -c '$(OUTPUT_CELL) output' $(LOGIC_NETLIST)) -eq $(OUTPUT_PORTS) || \
-	  { echo "the flow's output buffers are no longer $(OUTPUT_CELL) on $(OUTPUT_PORTS) outputs; update spice/zarwatt.spice" >&2; exit 1; }
-	grep -q 'sky130_fd_sc_hd__conb_1 .*(\.LO(average\[0\]));' $(LOGIC_NETLIST) || \
-	  { echo "average[0] is no longer tied low by conb_1; update spice/zarwatt.spice" >&2; exit 1; }
-	iverilog -g2012 $(SC_MODELS) -s zw_logic_cosim -o $@ benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
+	test $$(grep -c 'sky130_fd_sc_hd__clkdlybuf4s15_1 output' $(SAR_NETLIST)) -eq 11 || \
+	  { echo "the flow's output buffers are no longer clkdlybuf4s15_1; update spice/zarwatt.spice" >&2; exit 1; }
+	iverilog -g2012 $(SC_MODELS) -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv $(SAR_NETLIST)
 
-build/cosim/zw_logic_rtl.vvp: benches/zw_logic_cosim.sv $(RTL)
-	mkdir -p build/cosim
-	iverilog -g2012 -s zw_logic_cosim -o $@ benches/zw_logic_cosim.sv $(RTL)
+build/sar/zw_sar_rtl.vvp: benches/zw_sar_cosim.sv rtl/zw_sar.sv
+	mkdir -p build/sar
+	iverilog -g2012 -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv rtl/zw_sar.sv
 
-# generated: the routed netlist with its top renamed, so that the RTL can stand beside it
-build/cosim/zw_logic_gates.v: $(LOGIC_NETLIST)
-	mkdir -p build/cosim
-	sed '0,/^module zw_logic /s//module zw_logic_gates /' $< > $@
-	grep -q '^module zw_logic_gates ' $@
+# generated: the routed netlist with its module renamed, so that the RTL can stand beside it
+build/sar/zw_sar_gates.v: $(SAR_NETLIST)
+	mkdir -p build/sar
+	sed '0,/^module zw_sar /s//module zw_sar_gates /' $< > $@
+	grep -q '^module zw_sar_gates ' $@
 
-lockstep: build/cosim/zw_logic_gates.v benches/zw_logic_lockstep.sv benches/zw_logic_cosim.sv $(RTL)
-	iverilog -g2012 $(SC_MODELS) -s zw_logic_lockstep -o build/cosim/lockstep.vvp \
-	  benches/zw_logic_lockstep.sv benches/zw_logic_cosim.sv $(RTL) build/cosim/zw_logic_gates.v
-	vvp -n build/cosim/lockstep.vvp > build/cosim/lockstep.txt; status=$$?; cat build/cosim/lockstep.txt; test $$status -eq 0
-	grep -q '^mismatches = 0$$' build/cosim/lockstep.txt
+sar-lockstep: build/sar/zw_sar_gates.v benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv
+	iverilog -g2012 $(SC_MODELS) -s zw_sar_lockstep -o build/sar/lockstep.vvp \
+	  benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv build/sar/zw_sar_gates.v
+	vvp -n build/sar/lockstep.vvp > build/sar/lockstep.txt; status=$$?; cat build/sar/lockstep.txt; test $$status -eq 0
+	grep -q '^mismatches = 0$$' build/sar/lockstep.txt
 
 # mismatch budget of the averaging reference at the three corners, outside CI
 # signoff writes each corner's deck and voids the run, because sens makes BSIM4 report errors

@@ -81,7 +81,8 @@ cwsum sum 0 0.1p
 xsn vint vdda pin 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp vint 0 pin vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwvint vint 0 0.1p
-xp vdda vddl 0 vbn vcn en enb pin vmid outp outm zw_preamp
+* the preamp in averaging mode, its own selector on vint
+xp vdda vddl 0 vbn vcn 0 vdda en enb vmid pin vmid outp outm zw_preamp
 xl vddl 0 cmpclk outp outm comp zw_latch
 ccomp comp 0 20f
 

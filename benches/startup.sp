@@ -1,7 +1,7 @@
-* zarwatt start-up: offset in reset, calibration by zw_logic, offset after trim
+* zarwatt start-up: offset in reset, calibration by zw_sar, offset after trim
 .include ../spice/zarwatt.spice
 .include sources.sp
-.model zw_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/zw_logic.vvp"]
+.model zw_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/zw_sar.vvp"]
 
 * 1 MHz clock, rising at each whole microsecond, 2 ns edges from a 500 Ohm pin driver
 vclk clkd 0 pulse(0 {vddl} 1u 2n 2n 498n 1u)
@@ -13,12 +13,7 @@ rrst rstd rst_n 500
 * output latch from a known state: a failed operating point leaves it metastable
 .ic v(xdut.xanalog.xlatch.q)=0
 
-* instantaneous mode, shortest window
-rmode 0 mode 500
-rwin1 0 win1 500
-rwin0 0 win0 500
-
-xdut vdda vddl 0 ibias ix iy vmid iout clk rst_n mode win1 win0 done saturated zarwatt vddl={vddl}
+xdut vdda vddl 0 ibias ix iy vmid iout clk rst_n done saturated zarwatt vddl={vddl}
 cdone done 0 10f
 csat saturated 0 10f
 

@@ -163,9 +163,9 @@ icore 0 ocore dc {icur} ac 1
 rcore ocore 0 10g
 vcal cal 0 {vdd}
 vcalb calb 0 0
-xs vdda 0 ocore iout sense vmid cal calb zw_steer
+xs vdda 0 ocore iout sense vmid vmid cal calb 0 vdda zw_steer
 xrl iout vmid 0 sky130_fd_pr__res_high_po w=1 l=5.0
-xp vdda vddl 0 vbn vcn cal calb sense vmid outp outm zw_preamp
+xp vdda vddl 0 vbn vcn cal calb 0 vdda sense vmid vmid outp outm zw_preamp
 * wire loads of zw_analog on ocore and sense
 cwo ocore 0 80f
 cws sense 0 60f

@@ -1,20 +1,17 @@
-* zarwatt: the analog blocks and the logic zw_logic (start-up search and averager)
+* zarwatt: the analog blocks and the start-up search zw_sar
 .include zw_analog.spice
 
-.subckt zarwatt VDDA VDDL VSS IBIAS IX IY VMID IOUT CLK RST_N MODE WIN1 WIN0 DONE SATURATED vddl=1.8
+.subckt zarwatt VDDA VDDL VSS IBIAS IX IY VMID IOUT CLK RST_N DONE SATURATED vddl=1.8
 xanalog VDDA VDDL VSS IBIAS IX IY VMID IOUT trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp zw_analog
 
 * logic inputs, switching at half the rail like the input gates
-aread [WIN1 WIN0 MODE comp RST_N CLK] [win1_d win0_d mode_d comp_d rst_d clk_d] zw_logic_read
-.model zw_logic_read adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
+aread [comp RST_N CLK] [comp_d rst_d clk_d] zw_sar_read
+.model zw_sar_read adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
 
-* zw_logic, co-simulated by d_cosim (model zw_logic_cosim from the deck, which knows where the build is).
-* Both vectors list the most significant bit first: in = {win[1:0], mode, comp, rst_n, clk},
-* out = {over, valid, average[15:0], chop, d, hold, avg, saturated, done, cmp_clk, half, cal, trim[5:0]}.
-* The averager's outputs end on digital nets here: the averaging blocks are not in zw_analog yet.
-alogic [win1_d win0_d mode_d comp_d rst_d clk_d]
-+ [over_d valid_d a15_d a14_d a13_d a12_d a11_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
-+ chop_d d_d hold_d avg_d saturated_d done_d cmp_clk_d half_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d] zw_logic_cosim
+* zw_sar, co-simulated by d_cosim (model zw_sar_logic from the deck, which knows where the build is).
+* Both vectors list the most significant bit first: in = {comp, rst_n, clk},
+* out = {saturated, done, cmp_clk, half, cal, trim[5:0]}.
+asar [comp_d rst_d clk_d] [saturated_d done_d cmp_clk_d half_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d] zw_sar_logic
 
 * output stages: the bridge feeds the cell that the flow puts on each output port (clkdlybuf4s15_1),
 * on VDDL, so its edges and drive reach the blocks

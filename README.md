@@ -63,7 +63,7 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 | detailed-routing violations | 0 | 0 | | | flow, routed |
 | 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.85 V | 1.67 V | 2.03 V, missed | startup |
 
-The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). It is the one open item on signoff/pending, which CI prints. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
+The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with those three attempts and stays on signoff/pending, which CI prints, beside the averaging items not built yet. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities of the extracted core, and 30 samples of the schematic core at tt and ss_cold (`make offset-samples`) gave 0.27 and 0.30 uA. The model's 10,000 draws a corner (`make cal-stats`, the note Model of errors and noise) find no part beyond the 1.26 uA trim range and none over 150 nA after calibration.
 
@@ -75,9 +75,23 @@ The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC c
 
 ## Start-up logic
 
-zw_sar follows the calibration sequence in the datasheet: two synchronising flops, a settling cycle with the output on the sense resistor, six decisions with the comparator clocked at each falling edge, and one cycle to steer back before DONE. Its self-checking bench (benches/logic/) surrounds the RTL with a behavioural trim DAC and comparator and runs 491 calibrations from a fixed seed, across and beyond the trim range, with late comparator answers, unaligned releases and resets in mid-search; the reset test counts outputs ever unknown after reset. Both run in Icarus as the bench logic.
+zw_sar follows the calibration sequence in the datasheet: two synchronising flops, a settling cycle with the output on the sense resistor, six decisions with the comparator clocked at each falling edge, and one cycle to steer back before DONE. Its self-checking bench (benches/logic/) surrounds the RTL with a behavioural trim DAC and comparator and runs 491 calibrations from a fixed seed, across and beyond the trim range, with late comparator answers, unaligned releases and resets in mid-search; the reset test counts outputs ever unknown after reset. Beside it, the averager zw_avg has a self-checking bench with a behavioural inverting integrator (every WIN, chop, overload bursts, MODE changes and resets in mid-window, charge of consecutive windows), and the reset test covers every output of zw_logic. All run in Icarus as the bench logic.
 
 The flow (flow/config.mk, flow/zw_sar.sdc, flow/run.sh) takes zw_sar through ORFS's stock flow on sky130hd, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate on cells and nets and a hold margin of 0.1 ns. No Liberty file of the kit matches VDDL's ends exactly. The routed netlist (6_final.v) is compiled with the kit's functional Verilog models behind a wrapper with one input vector {comp, rst_n, clk} and one output vector {saturated, done, cmp_clk, half, cal, trim[5:0]} (benches/zw_sar_cosim.sv); in a d_cosim instance the bits are listed from the highest. CI also runs the routed netlist against the RTL for 4000 cycles in Icarus (`make sar-lockstep`, 0 mismatches).
+
+## Averaging mode, in progress
+
+Averaging mode integrates the product current on Cint, balances it cycle by cycle against Iref = 1.25 IB and reports the signed average of each window (the plan's section Averaging mode). Its parts exist as cells and RTL, each with its own benches, but are not yet wired into zw_analog and zarwatt, so no averaging row runs in sign-off yet and signoff/pending lists each of them.
+
+| Part | File | State |
+|---|---|---|
+| integrator amplifier and Cint | spice/zw_avgint.spice | schematic; phase margin 74.1 / 81.9 / 69.5 deg at tt / ss_cold / ff_hot, 7.5 uA quiescent (benches/avgstability.sp and benches/avgswing.sp through benches/blocks/blocks.toml); vint reaches VMID -764 mV at ff_hot against +-0.7 V |
+| chopped reference | spice/zw_avgref.spice | schematic; Iref 12.5 uA, 18.8 uA mean; 3 sigma against the IBIAS pin 2.1 to 3.0 % by sensitivities against 0.8 % planned (`make avgref-budget`) |
+| preamp selector and averaging tail | spice/zw_preamp.spice | in zw_analog with averaging held off; calibration figures unchanged within 0.03 mV of trip point |
+| averaging gate | spice/zw_steer.spice | in zw_analog with averaging held off; run gate resistance unchanged |
+| averager and zw_logic | rtl/zw_avg.sv, rtl/zw_logic.sv | RTL with its self-checking bench and reset test in the logic row; not yet through the flow or d_cosim |
+
+zw_analog holds avg low and ties sum and vint to VMID, where zw_avgint parks them when it is off. The failure notes in doc/failures/ (Averaging reference first cut, Preamp averaging stress, zw_avgint first cut, Averaging bench first cut, Linearity grid in gmin stepping) give the open causes.
 
 ## Model
 
@@ -90,6 +104,7 @@ The Python model of errors and noise (model/, described in the note Model of err
 | fault_circuit | an input-stage copy's cascode gate on the wrong bias line (tests/faults/input_cascode_gate.patch) | function, every corner |
 | fault_circuit_model | the IY copy into i1a drawn 37 um wide instead of 36 um, which the model sees as HD2 (tests/faults/input_copy_width.patch) | nonlinearity, every corner |
 | fault_logic | the search keeps the trial bit when comp is high (tests/faults/sar_comp_polarity.patch) | logic_bench |
+| fault_avg_logic | the averager's d follows comp instead of its inverse (tests/faults/avg_d_polarity.patch) | logic_bench |
 | fault_layout | each loop's PMOS well tied to VDDA in the drawn core (tests/faults/loop_well_on_vdda.patch) | LVS of zw_core |
 
 ## Tools
@@ -98,8 +113,8 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 
 | Command | What it does |
 |---|---|
-| `make` | the drawn core's GDS, the routed zw_sar for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_sar at tt (doc/calibration.png) |
-| `make test` | the layout, the routed zw_sar, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), about 25 minutes on 8 cores |
+| `make` | its own Python in build/venv (numpy, scipy, pytest, matplotlib), the drawn core's GDS, the routed zw_sar for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_sar at tt (doc/calibration.png) |
+| `make test` | build/venv, the layout, the routed zw_sar, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), about 25 minutes on 8 cores |
 | `make plots` | the datasheet's transfer, nonlinearity, response and calibration plots from the last `make test` |
 | `make layout` | build/layout/zw_core.gds from layout/zw_core.tcl |
 | `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |
@@ -107,7 +122,8 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | `make sar` | build/sar/zw_sar.vvp from the routed netlist; runs the flow first if the RTL or the flow's files changed |
 | `make sar-rtl` | build/sar/zw_sar_rtl.vvp, the same wrapper on the RTL |
 | `make sar-lockstep` | the RTL against the routed netlist in Icarus, 4000 cycles |
-| `make logic` | the logic bench outside signoff, about 1 s |
+| `make logic` | the logic benches outside signoff |
+| `make avgref-budget` | the mismatch budget of the averaging reference Iref against the IBIAS pin, three corners |
 | `make logic-power` | OpenROAD's power estimate of the routed zw_sar at the typical Liberty |
 | `make thd-sweep` | the model bench at tt, THD against amplitude and the grid against the whole circuit; outside CI |
 | `make cal-stats` | 10,000 offset draws a corner through the search; outside CI |
