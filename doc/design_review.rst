@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, and a third, of the averaging mode, cases 15 to 19. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,31 @@ The plan was reviewed before design work by reading the specification and the pl
      - medium
      - At most 2.0 % on the schematic at every corner. The replica sink of case 13 removed the input-stage term that dominated at ff_hot: 1.14, 0.90 and 1.63 % at tt, ss_cold and ff_hot on the schematic, and 1.16, 0.91 and 1.61 % with the drawn core extracted.
      - nonlinearity at every corner, with the drawn core extracted
+   * - 15
+     - avg_function at ss_cold judged against the ideal Ix Iy/IB holds the multiplier's own 4.14 % error at the full-scale points.
+     - high
+     - The averaged output is judged against the same circuit's IOUT in run mode for the same inputs.
+     - avg_function at every corner; not built yet, listed on signoff/pending
+   * - 16
+     - Iref through the IBIAS diode, a unit copy and a PMOS step has about 1.4 % sigma, so ten samples almost never pass a 0.5 % gain limit.
+     - high
+     - Iref is mirrored from the IBIAS pin's own diode with no branch of its own (zw_avgref). Its sensitivity budget (``make avgref-budget``, schematic) still gives 0.82 / 0.99 / 0.69 % sigma at tt / ss_cold / ff_hot, mostly the IBIAS diode itself; a composite diode in zw_bias is proposed and not yet simulated.
+     - avg_gain with 10 samples at every corner; not built yet, listed on signoff/pending with the budget
+   * - 17
+     - A 20 uA burst leaves charge that reads 117 to 420 nA in the next window, and a 100-cycle burst inside a window never reaches an end stop, so the overload goes unflagged.
+     - medium
+     - OVER when d holds one value for more than 32 cycles or the count reaches an end stop, and one clear cycle of Cint after such a window (rtl/zw_avg.sv).
+     - the logic bench's overload bursts (logic_bench); avg_overload not built yet, listed on signoff/pending
+   * - 18
+     - An inverting integrator needs d to follow the inverse of comp, and the half cycle of delay lets vint reach VMID - 0.78 V with 35.6 pF.
+     - medium
+     - d follows the inverse of comp (rtl/zw_avg.sv), Cint of 56 pF in zw_avgint. benches/avgswing.sp gives vint within -678 / +645 mV at tt and -764 / +735 mV at ff_hot (schematic), over the 0.7 V target at ff_hot.
+     - logic_bench with its inverting behavioural integrator, and the planted fault fault_avg_logic; benches/avgswing.sp outside sign-off
+   * - 19
+     - The multiplier leaves 35 uA of the 2.0 mW at 3.3 V for the averaging blocks, and the plan's table summed to 58 uA.
+     - medium
+     - Amplifier 7.5 uA quiescent, Iref 18.8 uA mean, preamp 4.8 uA in averaging mode, 31 uA in all by block benches (schematic).
+     - avg_power at tt; not built yet, listed on signoff/pending
 
 Results of the review bench
 ---------------------------
