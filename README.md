@@ -63,7 +63,7 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 | detailed-routing violations | 0 | 0 | | | flow, routed |
 | 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.85 V | 1.67 V | 2.03 V, missed | startup |
 
-The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with those three attempts and stays on signoff/pending, which CI prints, beside the averaging items not built yet. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
+The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with the records of those three attempts (doc/attempts/) and stays on signoff/pending, which CI prints, beside the averaging items not built yet. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities of the extracted core, and 30 samples of the schematic core at tt and ss_cold (`make offset-samples`) gave 0.27 and 0.30 uA. The model's 10,000 draws a corner (`make cal-stats`, the note Model of errors and noise) find no part beyond the 1.26 uA trim range and none over 150 nA after calibration.
 
