@@ -39,14 +39,14 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, calibrat
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it. The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and the start-up logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
+Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it. The offset after calibration comes from the run with the preamp's input selector and the steering's averaging gate in zw_analog (averaging held off); the other figures did not move with that change. The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and the start-up logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | function, error at the four full-scale points | at most 10 % | 1.03 % | 4.14 % | 1.91 % | transfer |
 | nonlinearity | at most 2.5 % | 1.16 % | 0.91 % | 1.61 % | linearity |
 | resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.73 % | 2.78 % | 3.75 % | step |
-| offset after calibration, worst of 10 samples | at most 150 nA | 28 nA | 38 nA | 46 nA | startup |
+| offset after calibration, worst of 10 samples | at most 150 nA | 26 nA | 33 nA | 34 nA | startup |
 | offset before trim, 10 samples | reported | 35 to 513 nA | 55 to 636 nA | 17 to 419 nA | startup |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | startup |
 | noise, 1 kHz to 1 MHz | at most 25 nA rms | 6.5 nA | 6.3 nA | 6.7 nA | noise |
