@@ -21,12 +21,12 @@ $(VENV)/ready:
 	touch $@
 
 # four-quadrant transfer on the 11 x 11 grid, and its plot
-transfer: layout
+transfer: venv layout
 	$(SIM) linearity --corner tt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
 # one calibration by the routed zw_sar through d_cosim, and its plot
-calibration: layout sar
+calibration: venv layout sar
 	mkdir -p build
 	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
 	grep -q "row calibration_time, met" build/calibration.txt
