@@ -1,4 +1,4 @@
-* zarwatt headroom: VDDA ramped down from the corner supply plus 0.4 V at the four full-scale points
+* zarwatt headroom: DC sweep of VDDA down from the corner supply plus 0.4 V at the four full-scale points
 .include fixture.sp
 .control
 set wr_singlescale
@@ -7,37 +7,33 @@ op
 let v_corner = v(vdda)
 print v_corner > headroom_values.txt
 let top = v_corner + 0.4
-let bottom = v_corner - 2.0
+let bottom = v_corner - 1.0
 set top = "$&top"
 set bottom = "$&bottom"
 
-* a ramp of 10 mV/us from 0.4 V above to 2.0 V below the corner supply is quasi-static here; DC sweeps fell into gmin stepping at every point
-alter @vdda[pwl] = [ 0 $top 5u $top 245u $bottom ]
-save vdda vmeas#branch
-alter iix dc=-10u
-alter iiy dc=-10u
-tran 10n 245u 5u 50n
-linearize v(vdda) i(vmeas)
-let out0 = i(vmeas)
-set plot0 = $curplot
-alter iix dc=10u
-tran 10n 245u 5u 50n
-linearize v(vdda) i(vmeas)
-let out1 = i(vmeas)
-set plot1 = $curplot
-alter iiy dc=10u
-tran 10n 245u 5u 50n
-linearize v(vdda) i(vmeas)
-let out2 = i(vmeas)
-set plot2 = $curplot
-alter iix dc=-10u
-tran 10n 245u 5u 50n
-linearize v(vdda) i(vmeas)
-let out3 = i(vmeas)
-let vdda = v(vdda)
-let out0 = {$plot0}.out0
-let out1 = {$plot1}.out1
-let out2 = {$plot2}.out2
-wrdata headroom.txt vdda out0 out1 out2 out3
+* Clear the HSPICE flag for the sweeps that follow: under it every .dc point starts
+* afresh from junction values and falls into gmin stepping. The tighter reltol keeps
+* the figures on those of the slow run.
+unset ngbehavior
+circbyline hs_off
+circbyline .end
+set ngbehavior=hsa
+remcirc
+option reltol=1e-5
+
+* DC values: the pulse of iiy plays no part in a .dc
+set xs = ( -10u 10u 10u -10u )
+set ys = ( -10u -10u 10u 10u )
+set records = ( 0 1 2 3 )
+foreach k 1 2 3 4
+  alter iix dc = $xs[$k]
+  alter iiy dc = $ys[$k]
+  dc vdda $top $bottom -5m
+  let vdda = v(vdda)
+  let ix = i(vmx)
+  let iy = i(vmy)
+  let iout = i(vmeas)
+  wrdata headroom_$records[$k].txt vdda ix iy iout
+end
 .endc
 .end

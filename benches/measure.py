@@ -15,6 +15,10 @@ IDEAL_STEP = 2e-6
 NOISE_BAND = (1e3, 1e6)
 HEADROOM_REFERENCE = 0.4
 HEADROOM_TOLERANCE = 0.01 * FS
+HEADROOM_INPUT_TOLERANCE = 0.01
+HEADROOM_STEP = 5e-3
+HEADROOM_SLOPE_SPAN = 0.05
+HEADROOM_COLLAPSE = 1e-6
 SMALLEST_STEP = 1e-6
 
 
@@ -299,14 +303,70 @@ def phase_margin(zeta):
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
 
 
+# Fractions of the step
+SETTLED_BAND = 0.005
+SMALLEST_OVERSHOOT = 0.01
+
+
+def overshoot(time, value, t_step, name):
+    """First peak beyond the final value over the step size, after t_step.
+
+    The level before the step is the record's first value and the final value the
+    mean over the last tenth of the time after t_step. The record must hold within
+    0.5 % of the step of the first over the first half of the time before t_step,
+    and of the final over the last quarter of the time after it. Returns the peak
+    of the first excursion beyond the final value that exceeds 1 % of the step, or
+    else the largest excursion (0 if none), as a fraction of the step.
+    """
+    after = time >= t_step
+    elapsed, tail = time[after] - t_step, value[after]
+    if elapsed.size < 20 or time[0] >= t_step:
+        raise MeasureError(f"{name}: no points before t_step or fewer than 20 after")
+    final = np.mean(tail[elapsed >= 0.9 * elapsed[-1]])
+    size = final - value[0]
+    if abs(size) < SMALLEST_STEP:
+        raise MeasureError(f"{name}: step {size:.3g} V is under 1 uV")
+    band = SETTLED_BAND * abs(size)
+    # The input edge starts before t_step, its middle, and the node follows at once
+    early = time <= time[0] + 0.5 * (t_step - time[0])
+    if np.any(np.abs(value[early] - value[0]) > band):
+        raise MeasureError(f"{name}: not level within 0.5 % of the step before the input edge")
+    if np.any(np.abs(tail[elapsed >= 0.75 * elapsed[-1]] - final) > band):
+        raise MeasureError(f"{name}: not settled within 0.5 % of the step by the end of the record")
+
+    beyond = (tail - final) / size
+    peaks = []
+    start = None
+    for index, above in enumerate(np.append(beyond > 0, False)):
+        if above and start is None:
+            start = index
+        elif not above and start is not None:
+            peaks.append(beyond[start:index].max())
+            start = None
+    measurable = [peak for peak in peaks if peak >= SMALLEST_OVERSHOOT]
+    return measurable[0] if measurable else max(peaks, default=0.0)
+
+
+def overshoot_zeta(fraction, name):
+    """Damping of the second-order step response with this overshoot."""
+    if not 0 < fraction < 1:
+        raise MeasureError(f"{name}: overshoot {fraction * 100:.3g} % is not that of a damped loop")
+    logarithm = math.log(fraction)
+    return -logarithm / math.sqrt(math.pi**2 + logarithm**2)
+
+
 def stability(folder):
     """stability_0.txt, stability_1.txt, ... (or a lone stability.txt): columns time (s) and node (V).
 
     stability_values.txt: t_step (s), the middle of the input edge, shared by every
-    record. Each record is fitted by a second-order step response after t_step, and
-    its zeta is turned into the phase margin of a two-pole loop. A record fails with
-    a step under 1 uV or a fit residual over 10 % of the step. The numbers must run
-    from 0 without a gap. phase_margin_deg and zeta are those of the worst record.
+    record. Each record is fitted by a second-order step response after t_step
+    (see fit_zeta), and where its overshoot is 1 % of the step or more, that
+    overshoot gives a second zeta; the lower of the two phase margins of a two-pole
+    loop is the record's. A record fails with a step under 1 uV, a fit residual
+    over 10 % of the step, or a level that moves more than 0.5 % of the step well
+    before t_step or near its end (see overshoot). The numbers must run from 0
+    without a gap. phase_margin_deg, zeta, worst_record (its number) and
+    overshoot_pct are those of the worst record.
     """
     numbered = sorted(folder.glob("stability_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
     lone = folder / "stability.txt"
@@ -317,42 +377,81 @@ def stability(folder):
         raise MeasureError("stability_N.txt do not run from 0 without a gap")
     t_step = load_values(folder / "stability_values.txt", ("t_step",))["t_step"]
 
-    zetas = []
-    for path in paths:
+    records = []
+    for number, path in enumerate(paths):
         table = load(path, ("time", "node"))
-        zetas.append(fit_zeta(increasing(table["time"], f"{path.name} time"), table["node"], t_step, path.name))
-    worst = min(zetas, key=phase_margin)
-    return {"phase_margin_deg": phase_margin(worst), "zeta": worst}
+        time = increasing(table["time"], f"{path.name} time")
+        zetas = [fit_zeta(time, table["node"], t_step, path.name)]
+        fraction = overshoot(time, table["node"], t_step, path.name)
+        if fraction >= SMALLEST_OVERSHOOT:
+            zetas.append(overshoot_zeta(fraction, path.name))
+        zeta = min(zetas, key=phase_margin)
+        records.append((phase_margin(zeta), zeta, number, fraction))
+    margin, zeta, number, fraction = min(records)
+    return {"phase_margin_deg": margin, "zeta": zeta, "worst_record": number, "overshoot_pct": fraction * 100}
 
 
 def headroom(folder):
-    """headroom.txt: columns vdda (V) and out0 to out3 (A), the four full-scale outputs.
+    """headroom_0.txt to headroom_3.txt: columns vdda (V), ix, iy and iout (A), one
+    DC sweep of VDDA at each full-scale point, read back from the ammeters.
 
-    headroom_values.txt: v_corner (V), the corner supply. The reference is the
-    point nearest v_corner + 0.4 V. v_min is the lowest vdda reached from there
+    headroom_values.txt: v_corner (V), the corner supply. Every record must hold
+    its ix and iy within 1 % of +-FS at every point, the four sign pairs once each,
+    on one VDDA axis of steps no coarser than 5 mV. The reference is the point
+    nearest v_corner + 0.4 V. v_min is the lowest vdda reached from there
     downwards with every output within 1 % of FS of its reference value at each
-    point on the way. margin_mv = (v_corner - v_min) in mV.
+    point on the way, and margin_mv = (v_corner - v_min) in mV.
+    sensitivity_pct_per_v is the largest slope of an output against vdda over
+    v_corner +- 50 mV, in % of that output at v_corner per volt. collapse_v is the
+    highest vdda below the reference at which an output has moved 1 uA.
     """
-    outputs = ("out0", "out1", "out2", "out3")
-    table = load(folder / "headroom.txt", ("vdda",) + outputs)
     v_corner = load_values(folder / "headroom_values.txt", ("v_corner",))["v_corner"]
+    records = [load(folder / f"headroom_{n}.txt", ("vdda", "ix", "iy", "iout")) for n in range(4)]
 
-    order = np.argsort(-table["vdda"], kind="stable")
-    vdda = table["vdda"][order]
-    current = np.array([table[name][order] for name in outputs])
+    signs = []
+    for n, record in enumerate(records):
+        name = f"headroom_{n}.txt"
+        if not np.array_equal(record["vdda"], records[0]["vdda"]):
+            raise MeasureError(f"{name}: vdda is not that of headroom_0.txt")
+        for column in ("ix", "iy"):
+            level = np.median(record[column])
+            if np.any(np.abs(record[column] - math.copysign(FS, level)) > HEADROOM_INPUT_TOLERANCE * FS):
+                raise MeasureError(f"{name}: {column} is not within 1 % of +-10 uA at every point")
+        signs.append((math.copysign(1, np.median(record["ix"])), math.copysign(1, np.median(record["iy"]))))
+    if sorted(signs) != [(-1, -1), (-1, 1), (1, -1), (1, 1)]:
+        raise MeasureError(f"headroom: full-scale sign pairs {sorted(signs)}, need each of the four once")
+
+    order = np.argsort(-records[0]["vdda"], kind="stable")
+    vdda = records[0]["vdda"][order]
+    current = np.array([record["iout"][order] for record in records])
+    if np.any(np.diff(vdda) >= 0) or np.any(-np.diff(vdda) > HEADROOM_STEP + 1e-9):
+        raise MeasureError("headroom: vdda steps are not distinct and at most 5 mV")
     if not vdda[-1] - 1e-6 <= v_corner + HEADROOM_REFERENCE <= vdda[0] + 1e-6:
-        raise MeasureError("headroom.txt: the sweep does not reach v_corner + 0.4 V")
+        raise MeasureError("headroom: the sweep does not reach v_corner + 0.4 V")
     if vdda[-1] >= v_corner:
-        raise MeasureError("headroom.txt: the sweep does not go below v_corner")
+        raise MeasureError("headroom: the sweep does not go below v_corner")
 
     reference = np.argmin(np.abs(vdda - (v_corner + HEADROOM_REFERENCE)))
-    within = np.all(np.abs(current - current[:, [reference]]) <= HEADROOM_TOLERANCE, axis=0)
+    moved = np.abs(current - current[:, [reference]])
+    within = np.all(moved <= HEADROOM_TOLERANCE, axis=0)
     lowest = reference
     while lowest + 1 < vdda.size and within[lowest + 1]:
         lowest += 1
     if lowest + 1 == vdda.size:
-        raise MeasureError("headroom.txt: the outputs never leave 1 % of FS, so the sweep ends above the limit")
-    return {"margin_mv": (v_corner - vdda[lowest]) * 1000}
+        raise MeasureError("headroom: the outputs never leave 1 % of FS, so the sweep ends above the limit")
+
+    collapsed = np.flatnonzero(np.any(moved[:, reference:] >= HEADROOM_COLLAPSE, axis=0))
+    if collapsed.size == 0:
+        raise MeasureError("headroom: no output moves 1 uA within the sweep")
+
+    near = np.abs(vdda - v_corner) <= HEADROOM_SLOPE_SPAN + 1e-9
+    if np.count_nonzero(near) < 5:
+        raise MeasureError("headroom: fewer than 5 points within 50 mV of v_corner")
+    at_corner = np.argmin(np.abs(vdda - v_corner))
+    slopes = [np.polyfit(vdda[near], output[near], 1)[0] / abs(output[at_corner]) for output in current]
+    return {"margin_mv": (v_corner - vdda[lowest]) * 1000,
+            "sensitivity_pct_per_v": max(abs(slope) for slope in slopes) * 100,
+            "collapse_v": vdda[reference + collapsed[0]]}
 
 
 def power(folder):

@@ -4,6 +4,17 @@
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Clear the HSPICE flag for the sweep, after the trim's reset: under it every .dc point
+* starts afresh from junction values and falls into gmin stepping. The tighter reltol
+* keeps the figures on those of the slow run.
+unset ngbehavior
+circbyline hs_off
+circbyline .end
+set ngbehavior=hsa
+remcirc
+option reltol=1e-5
+
 dc iix -10u 10u 20u iiy -10u 10u 20u
 let drop = v(iout) - v(vmid)
 let rload = drop[3]/i(vmeas)[3]

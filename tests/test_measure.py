@@ -403,7 +403,12 @@ def test_noise_on_ngspice_output(tmp_path):
 
 # Stability
 
-def second_order_record(path, zeta, wn=2 * math.pi * 20e6, t_step=1e-6, size=0.05):
+WN = 2 * math.pi * 20e6
+# A zero at 1.6335 wn on zeta 0.55 peaks at 16.3 %, the overshoot of zeta 0.5
+ZERO_ZETA, ZERO = 0.55, 1.6335 * WN
+
+
+def second_order_record(path, zeta, wn=WN, t_step=1e-6, size=0.05, zero=None, drift=0.0):
     edge = t_step + np.geomspace(1e-11, 0.5e-6, 500)
     time = np.unique(np.concatenate((np.linspace(0, 1.5e-6, 300), edge)))
     elapsed = np.clip(time - t_step, 0, None)
@@ -411,10 +416,16 @@ def second_order_record(path, zeta, wn=2 * math.pi * 20e6, t_step=1e-6, size=0.0
         wd = wn * math.sqrt(1 - zeta**2)
         ringing = np.cos(wd * elapsed) + zeta * wn / wd * np.sin(wd * elapsed)
         remaining = np.exp(-zeta * wn * elapsed) * ringing
+        if zero is not None:
+            remaining -= wn**2 / (wd * zero) * np.exp(-zeta * wn * elapsed) * np.sin(wd * elapsed)
     else:
         fast, slow = (wn * (zeta + sign * math.sqrt(zeta**2 - 1)) for sign in (1, -1))
         remaining = (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
-    write_table(path, time=time, node=1.2 + size * (1 - remaining))
+    write_table(path, time=time, node=1.2 + size * (1 - remaining + drift * elapsed / 0.5e-6))
+
+
+def zero_record(path, size=0.05):
+    second_order_record(path, ZERO_ZETA, size=size, zero=ZERO)
 
 
 def phase_margin_expected(zeta):
@@ -428,6 +439,21 @@ def test_stability_underdamped(tmp_path, size):
     figures = measure.stability(tmp_path)
     assert figures["zeta"] == pytest.approx(0.5, abs=0.005)
     assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
+    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
+    assert figures["worst_record"] == 0
+
+
+@pytest.mark.parametrize("size", [0.05, -0.01])
+def test_stability_follows_overshoot(tmp_path, size):
+    zero_record(tmp_path / "stability_0.txt", size=size)
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    table = measure.load(tmp_path / "stability_0.txt")
+    fitted = measure.fit_zeta(table["time"], table["node"], 1e-6, "stability_0.txt")
+    assert measure.phase_margin(fitted) > 60
+    figures = measure.stability(tmp_path)
+    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
+    assert figures["zeta"] == pytest.approx(0.5, abs=0.005)
+    assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
 
 
 def test_stability_overdamped(tmp_path):
@@ -436,11 +462,23 @@ def test_stability_overdamped(tmp_path):
     figures = measure.stability(tmp_path)
     assert figures["zeta"] == pytest.approx(2.0, rel=0.02)
     assert figures["phase_margin_deg"] == pytest.approx(phase_margin_expected(2.0), abs=0.5)
+    assert figures["overshoot_pct"] < 1
 
 
 def test_phase_margin_formula():
     assert measure.phase_margin(0.5) == pytest.approx(51.83, abs=0.01)
     assert measure.phase_margin(0.7) == pytest.approx(65.16, abs=0.01)
+
+
+def test_overshoot_zeta_formula():
+    assert measure.overshoot_zeta(0.163, "record") == pytest.approx(0.5, abs=0.001)
+    assert measure.overshoot_zeta(0.0432, "record") == pytest.approx(0.707, abs=0.001)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 1.5])
+def test_overshoot_zeta_fails_outside_damped_range(fraction):
+    with pytest.raises(MeasureError, match="not that of a damped loop"):
+        measure.overshoot_zeta(fraction, "record")
 
 
 @pytest.mark.parametrize("zetas", [(0.7, 0.4, 0.9), (0.4, 0.9, 0.7)])
@@ -451,6 +489,22 @@ def test_stability_picks_worst(tmp_path, zetas):
     figures = measure.stability(tmp_path)
     assert figures["zeta"] == pytest.approx(0.4, abs=0.005)
     assert figures["phase_margin_deg"] == pytest.approx(phase_margin_expected(0.4), abs=0.5)
+    assert figures["worst_record"] == zetas.index(0.4)
+
+
+@pytest.mark.parametrize("zero_first", [True, False])
+def test_stability_picks_worst_by_overshoot(tmp_path, zero_first):
+    # The fit alone reads about 63 deg for the record with the zero, above 55.6 deg of zeta 0.55
+    records = [zero_record, lambda path: second_order_record(path, 0.55)]
+    if not zero_first:
+        records.reverse()
+    for i, record in enumerate(records):
+        record(tmp_path / f"stability_{i}.txt")
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    figures = measure.stability(tmp_path)
+    assert figures["worst_record"] == (0 if zero_first else 1)
+    assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
+    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
 
 
 def test_stability_fails_on_gap(tmp_path):
@@ -484,25 +538,79 @@ def test_stability_fails_on_oscillation(tmp_path):
         measure.stability(tmp_path)
 
 
+@pytest.mark.parametrize("drift", [0.05, -0.05])
+def test_stability_fails_when_not_settled(tmp_path, drift):
+    second_order_record(tmp_path / "stability_0.txt", 0.5)
+    second_order_record(tmp_path / "stability_1.txt", 0.5, drift=drift)
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    with pytest.raises(MeasureError, match="stability_1.txt: not settled"):
+        measure.stability(tmp_path)
+
+
+def test_stability_fails_when_moving_before_step(tmp_path):
+    time = np.linspace(0, 1.5e-6, 1501)
+    elapsed = np.clip(time - 1e-6, 0, None)
+    v = 1.2 + 0.001 * time / 1e-6 + 0.05 * (1 - np.exp(-elapsed / 20e-9))
+    write_table(tmp_path / "stability_0.txt", time=time, node=v)
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    with pytest.raises(MeasureError, match="not level"):
+        measure.stability(tmp_path)
+
+
+def test_stability_accepts_response_to_the_edge(tmp_path):
+    # The input edge starts before its middle t_step, so the node may move just before it
+    second_order_record(tmp_path / "stability_0.txt", 0.5)
+    table = measure.load(tmp_path / "stability_0.txt")
+    lead = (table["time"] > 0.98e-6) & (table["time"] < 1e-6)
+    table["node"][lead] += 0.02 * 0.05 * (table["time"][lead] - 0.98e-6) / 0.02e-6
+    write_table(tmp_path / "stability_0.txt", **table)
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    assert measure.stability(tmp_path)["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
+
+
 def test_stability_fails_without_records(tmp_path):
     write_values(tmp_path / "stability_values.txt", t_step=1e-6)
     with pytest.raises(MeasureError, match="missing"):
         measure.stability(tmp_path)
 
 
+def test_stability_fails_without_step_time(tmp_path):
+    second_order_record(tmp_path / "stability_0.txt", 0.5)
+    with pytest.raises(MeasureError, match="stability_values.txt: missing"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.parametrize("line", ["1.6e-06 0.5 0.5", "1.6e-06 x", "1.6e-06 nan"])
+def test_stability_fails_on_garbled_record(tmp_path, line):
+    for i in range(2):
+        second_order_record(tmp_path / f"stability_{i}.txt", 0.5)
+    path = tmp_path / "stability_1.txt"
+    path.write_text(path.read_text() + line + "\n")
+    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+    with pytest.raises(MeasureError, match="stability_1.txt"):
+        measure.stability(tmp_path)
+
+
 # Headroom
 
-def headroom_record(folder, knees, shifts=(), v_corner=3.0, rising=False):
-    """Output k falls 1 uA per 10 mV below knees[k]; shifts add (vdda_below, amount) offsets."""
-    vdda = np.round(np.arange(3.5, 2.695, -0.01), 3)
-    columns = {"vdda": vdda[::-1] if rising else vdda}
-    for k, (reference, knee) in enumerate(zip((10, -10, -10, 10), knees)):
-        current = reference * UA - UA * np.clip(knee - columns["vdda"], 0, None) / 0.01
-        for output, below, amount in shifts:
-            if output == k:
-                current = current + np.where(columns["vdda"] < below, amount, 0.0)
-        columns[f"out{k}"] = current
-    write_table(folder / "headroom.txt", **columns)
+HEADROOM_POINTS = ((-1, -1), (1, -1), (1, 1), (-1, 1))
+
+
+def headroom_record(folder, knees, shifts=(), v_corner=3.0, rising=False, slopes=(0, 0, 0, 0),
+                    inputs=HEADROOM_POINTS, top=3.5, step=0.005):
+    """Record k at inputs[k] * FS falls 1 uA per 10 mV below knees[k] and drifts by
+    slopes[k] (fraction per volt about v_corner); shifts add (record, vdda_below, amount)."""
+    vdda = np.round(np.arange(top, 2.6949, -step), 4)
+    if rising:
+        vdda = vdda[::-1]
+    for k, ((sx, sy), knee, slope) in enumerate(zip(inputs, knees, slopes)):
+        ideal = sx * sy * FS
+        current = ideal * (1 + slope * (vdda - v_corner)) - UA * np.clip(knee - vdda, 0, None) / 0.01
+        for record, below, amount in shifts:
+            if record == k:
+                current = current + np.where(vdda < below, amount, 0.0)
+        write_table(folder / f"headroom_{k}.txt", vdda=vdda, ix=np.full_like(vdda, sx * FS),
+                    iy=np.full_like(vdda, sy * FS), iout=current)
     write_values(folder / "headroom_values.txt", v_corner=v_corner)
 
 
@@ -510,22 +618,86 @@ def headroom_record(folder, knees, shifts=(), v_corner=3.0, rising=False):
 @pytest.mark.parametrize("rising", [False, True])
 def test_headroom_worst_output(tmp_path, knees, rising):
     headroom_record(tmp_path, knees, rising=rising)
-    assert measure.headroom(tmp_path)["margin_mv"] == pytest.approx(50)
+    figures = measure.headroom(tmp_path)
+    assert figures["margin_mv"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("knees", [(2.8, 2.9025, 2.8, 2.8575), (2.8575, 2.8, 2.9025, 2.8)])
+def test_headroom_collapse_is_first_output_to_move(tmp_path, knees):
+    headroom_record(tmp_path, knees)
+    assert measure.headroom(tmp_path)["collapse_v"] == pytest.approx(2.89)
 
 
 def test_headroom_negative_margin(tmp_path):
-    headroom_record(tmp_path, (3.08, 0, 0, 0))
+    headroom_record(tmp_path, (3.08, 2.9, 2.9, 2.9))
     assert measure.headroom(tmp_path)["margin_mv"] == pytest.approx(-80)
 
 
 def test_headroom_tolerance_is_one_percent(tmp_path):
-    headroom_record(tmp_path, (0, 0, 0, 0), shifts=((2, 2.895, 80e-9), (2, 2.855, 40e-9)))
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), shifts=((2, 2.8975, 80e-9), (2, 2.8575, 40e-9)))
     assert measure.headroom(tmp_path)["margin_mv"] == pytest.approx(140)
 
 
 def test_headroom_stops_at_first_excursion(tmp_path):
-    headroom_record(tmp_path, (0, 0, 0, 0), shifts=((1, 3.205, -0.5 * UA), (1, 3.195, 0.5 * UA)))
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), shifts=((1, 3.2075, -0.5 * UA), (1, 3.1975, 0.5 * UA)))
     assert measure.headroom(tmp_path)["margin_mv"] == pytest.approx(-210)
+
+
+@pytest.mark.parametrize("slopes", [(0.02, -0.005, 0, 0.01), (0, 0.01, -0.005, 0.02)])
+def test_headroom_sensitivity_is_worst_output(tmp_path, slopes):
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), slopes=slopes)
+    assert measure.headroom(tmp_path)["sensitivity_pct_per_v"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_headroom_sensitivity_of_a_negative_output(tmp_path):
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), slopes=(0, -0.015, 0, 0))
+    assert measure.headroom(tmp_path)["sensitivity_pct_per_v"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_headroom_fails_with_iy_at_zero(tmp_path):
+    # The transient bench left Iy at zero: every output near zero, out0 = out3, out1 = out2
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8))
+    for k, (sx, _) in enumerate(HEADROOM_POINTS):
+        table = measure.load(tmp_path / f"headroom_{k}.txt")
+        write_table(tmp_path / f"headroom_{k}.txt", vdda=table["vdda"], ix=table["ix"],
+                    iy=np.zeros_like(table["vdda"]), iout=np.full_like(table["vdda"], 30e-9 * sx))
+    with pytest.raises(MeasureError, match="iy is not within 1 %"):
+        measure.headroom(tmp_path)
+
+
+def test_headroom_fails_on_input_off_by_two_percent(tmp_path):
+    inputs = ((-1, -1), (1, -1), (1, 0.98), (-1, 1))
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), inputs=inputs)
+    with pytest.raises(MeasureError, match="headroom_2.txt: iy"):
+        measure.headroom(tmp_path)
+
+
+def test_headroom_fails_on_repeated_point(tmp_path):
+    inputs = ((-1, -1), (1, -1), (1, 1), (1, -1))
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), inputs=inputs)
+    with pytest.raises(MeasureError, match="sign pairs"):
+        measure.headroom(tmp_path)
+
+
+def test_headroom_fails_on_coarse_steps(tmp_path):
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), step=0.01)
+    with pytest.raises(MeasureError, match="5 mV"):
+        measure.headroom(tmp_path)
+
+
+def test_headroom_fails_on_missing_record(tmp_path):
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8))
+    (tmp_path / "headroom_3.txt").unlink()
+    with pytest.raises(MeasureError, match="headroom_3.txt: missing"):
+        measure.headroom(tmp_path)
+
+
+def test_headroom_fails_on_garbled_record(tmp_path):
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8))
+    path = tmp_path / "headroom_1.txt"
+    path.write_text(path.read_text().replace("e-05", "e-O5", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.headroom(tmp_path)
 
 
 def test_headroom_fails_when_the_sweep_ends_within(tmp_path):
@@ -534,14 +706,20 @@ def test_headroom_fails_when_the_sweep_ends_within(tmp_path):
         measure.headroom(tmp_path)
 
 
+def test_headroom_fails_without_collapse(tmp_path):
+    headroom_record(tmp_path, (0, 0, 0, 0), shifts=((0, 2.9, 0.5 * UA),))
+    with pytest.raises(MeasureError, match="moves 1 uA"):
+        measure.headroom(tmp_path)
+
+
 def test_headroom_fails_above_corner(tmp_path):
-    headroom_record(tmp_path, (0, 0, 0, 0), v_corner=2.6)
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), v_corner=2.6)
     with pytest.raises(MeasureError, match="below v_corner"):
         measure.headroom(tmp_path)
 
 
 def test_headroom_fails_without_reference(tmp_path):
-    headroom_record(tmp_path, (0, 0, 0, 0), v_corner=3.2)
+    headroom_record(tmp_path, (2.8, 2.8, 2.8, 2.8), v_corner=3.2)
     with pytest.raises(MeasureError, match=r"v_corner \+ 0.4"):
         measure.headroom(tmp_path)
 

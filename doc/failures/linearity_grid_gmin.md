@@ -1,7 +1,43 @@
 # Linearity grid in gmin stepping
 
-The linearity bench's nested sweep (`dc iix ... iiy ...`) falls back to dynamic gmin stepping at every one of its 121 points, which costs about 4 minutes of CPU at tt.
+The linearity bench's 11 x 11 DC grid (`dc iix ... iiy ...`) fell back to dynamic gmin stepping at every one of its 121 points and took 241 / 325 / 205 s of CPU at tt / ss_cold / ff_hot. The transfer bench and the model bench's whole-circuit grid, which run the same circuit through the same kind of sweep, did the same.
 
-A nested sweep starts each inner sweep afresh, so we tried one sweep instead: a swept source `vstep` from 0 to 120 drives Ix and Iy through behavioural current sources on a serpentine path (Iy by rows, Ix up on even rows and down on odd rows), so every point starts from the one before. Run by hand with plain ngspice, the grid took 20 s with gmin stepping only at the first two points, and its nonlinearity agreed with the sign-off figure within 0.001 pp. Those hand runs were without ngspice's HSPICE compatibility mode, which signoff's start-up file sets. Run through signoff, with the mode, the same deck fell back to gmin stepping at every point again, so the change was dropped and the bench is as before.
+## Cause
 
-The cause is not found yet. The note Model of errors and noise traces the same fall-back to zw_bias alone under that mode. Still to try: an initial guess from the last point by `.nodeset` in a loop, and source stepping with the mode.
+signoff's start-up file sets ngspice's HSPICE compatibility mode (`ngbehavior=hsa`), which the SKY130 models need while the deck is read. From ngspice 42 on, the DC sweep reads that flag at run time and solves every point as a new operating point from junction values instead of from the point before. The whole circuit does not converge from there within itl1 iterations, so each point goes through gmin stepping, whatever the sweep order. A serpentine single sweep, tried earlier by hand without the mode, ran fast for that reason and fell back again under signoff.
+
+## Fix
+
+The whole-circuit sweeps (benches/linearity.sp, benches/transfer.sp and the WHOLE deck of the model bench) now clear the flag once the netlist is read, as the headroom bench does:
+
+    unset ngbehavior
+    circbyline hs_off
+    circbyline .end
+    set ngbehavior=hsa
+    remcirc
+    option reltol=1e-5
+
+Parsing the empty circuit hs_off without the flag clears it for the run, and remcirc returns to the bench's circuit. The tighter reltol keeps the grid on the slow run's figures. The trim (benches/trim.sp) runs its operating point and a `reset` first, and the reset reads the circuit again under the flag, so the lines come after it, at the start of each bench's own control block.
+
+A nested sweep still starts each inner sweep from junction values, so gmin stepping remains at the first point of each of the 11 rows of the grid (12 to 14 notes a run with the trim's operating point, against 122 before) and at 3 of the 4 points of the transfer bench.
+
+## Check
+
+Each bench ran once a corner with the lines and once from the committed decks without them, by `signoff sim signoff/zarwatt.toml BENCH --corner CORNER`, with the schematic blocks and the extracted core. The model bench ran at tt only. Every run found trim code 31. CPU is user plus system time of the whole command.
+
+| Bench | Corner | Figure | With | Without | Difference | CPU with, s | CPU without, s |
+|---|---|---|---|---|---|---|---|
+| linearity | tt | nonlinearity_pct | 1.16048 | 1.16047 | +0.00001 pp | 41.5 | 241.8 |
+| linearity | tt | gain_k | 0.9987497 | 0.9987498 | -0.0000001 | | |
+| linearity | ss_cold | nonlinearity_pct | 0.90928 | 0.90928 | +0.000004 pp | 39.6 | 325.4 |
+| linearity | ss_cold | gain_k | 1.0320569 | 1.0320569 | below 0.0000001 | | |
+| linearity | ff_hot | nonlinearity_pct | 1.61033 | 1.61035 | -0.00002 pp | 28.8 | 204.8 |
+| linearity | ff_hot | gain_k | 0.9699386 | 0.9699389 | -0.0000003 | | |
+| transfer | tt | error_pct | 1.03400 | 1.03400 | below 0.000001 pp | 19.4 | 20.2 |
+| transfer | ss_cold | error_pct | 4.14411 | 4.14411 | below 0.000001 pp | 20.4 | 21.4 |
+| transfer | ff_hot | error_pct | 1.90635 | 1.90635 | below 0.000001 pp | 16.9 | 17.2 |
+| model | tt | nl_transistor_pct | 1.16048 | 1.16047 | +0.00001 pp | 102.0 | 309.3 |
+
+The transfer bench's four points cost little either way; its time is the trim's operating point and the netlist. The model bench's CPU is the whole bench, block simulations included.
+
+The block-level sweeps of the model bench (each loop alone, the input stage alone) and of the plan review still run under the flag.
