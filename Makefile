@@ -92,9 +92,11 @@ crossings: venv layout sar
 logic: venv
 	python3 benches/run_logic.py --work build/logic
 
-# design review figures of one loop and the pair, recorded in doc/design_review.rst
+# design review figures of one loop and the pair on the schematic, and the drawn core at tt,
+# recorded in doc/design_review.rst
 review: venv layout
-	for corner in tt ss_cold ff_hot; do $(SIM) review --corner $$corner; done
+	for corner in tt ss_cold ff_hot; do $(SIM) review --schematic --corner $$corner; done
+	$(SIM) review --corner tt
 
 # drawn core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,13 +1,14 @@
-* zarwatt headroom: DC sweep of VDDA down from the corner supply plus 0.4 V at the four full-scale points
+* zarwatt headroom: DC sweep of VDDA from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points
 .include fixture.sp
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let v_corner = v(vdda)
+* the corner supply from the source itself: an operating point here costs a cold start
+let v_corner = @vdda[dc]
 print v_corner > headroom_values.txt
 let top = v_corner + 0.4
-let bottom = v_corner - 1.0
+* down to 2.0 V: below the collapse at every corner, which the post script needs
+let bottom = 2.0
 set top = "$&top"
 set bottom = "$&bottom"
 
@@ -22,18 +23,33 @@ remcirc
 option reltol=1e-5
 
 * DC values: the pulse of iiy plays no part in a .dc
-set xs = ( -10u 10u 10u -10u )
-set ys = ( -10u -10u 10u 10u )
-set records = ( 0 1 2 3 )
-foreach k 1 2 3 4
-  alter iix dc = $xs[$k]
+* Ix as the outer sweep: each dc command starts cold, so two commands cover the four points.
+* Each sweep is cut into its two Ix halves in a plot of its own, VDDA as the scale.
+set ys = ( -10u 10u )
+set bases = ( 0 2 )
+foreach k 1 2
   alter iiy dc = $ys[$k]
-  dc vdda $top $bottom -5m
-  let vdda = v(vdda)
-  let ix = i(vmx)
-  let iy = i(vmy)
-  let iout = i(vmeas)
-  wrdata headroom_$records[$k].txt vdda ix iy iout
+  dc vdda $top $bottom -5m iix -10u 10u 20u
+  set sweep = $curplot
+  let half = length(v(vdda)) / 2
+  let vfull = v(vdda)
+  let ixfull = i(vmx)
+  let iyfull = i(vmy)
+  let ioutfull = i(vmeas)
+  foreach h 0 1
+    setplot new
+    let lo = {$sweep}.half * $h
+    let hi = lo + {$sweep}.half - 1
+    let vdda = {$sweep}.vfull[lo,hi]
+    let ix = {$sweep}.ixfull[lo,hi]
+    let iy = {$sweep}.iyfull[lo,hi]
+    let iout = {$sweep}.ioutfull[lo,hi]
+    setscale vdda
+    let record = $bases[$k] + $h
+    set name = "$&record"
+    wrdata headroom_{$name}.txt vdda ix iy iout
+  end
+  setplot {$sweep}
 end
 .endc
 .end

@@ -13,16 +13,24 @@ xlr0 lr0 ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 xlr1 vbl vcn lr0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xld vbl vbl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
+* loop IB cascode line and level-shift line as in zw_core
+xlc0 lc0 ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlc1 vcl vcn lc0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcd vcl vcl vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshd vshift vshift vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsc vshift vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsn vshift vshift 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * one loop, ideal injection, an M12 copy at about the loop's VDS (copy currents come out of the ammeters negative)
 iin 0 ns 0
 vmi ns in 0
-xl vdda 0 ibias vcn vbp vcp vbl in s f zw_loop
+xl vdda 0 ibias vcn vbp vcp vbl vcl vshift in s f zw_loop
 xcl dl in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vdl dl 0 1.05
 
 * a balanced pair fed +Iin and -Iin, copies of both M12
 fneg inb 0 vmi 1
-xs vdda 0 ibias vcn vbp vcp vbl ina inb fa fb zw_squarer
+xs vdda 0 ibias vcn vbp vcp vbl vcl vshift ina inb fa fb zw_squarer
 fpos 0 ina vmi 1
 xca da ina 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 vda da 0 1.05

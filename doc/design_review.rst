@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, and a third, of the averaging mode, cases 15 to 19. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, and case 20 came from the headroom bench's own data. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,16 @@ The plan was reviewed before design work by reading the specification and the pl
      - medium
      - Amplifier 7.5 uA quiescent, Iref 18.8 uA mean, preamp 4.8 uA in averaging mode, 31 uA in all by block benches (schematic).
      - avg_power at tt; not built yet, listed on signoff/pending
+   * - 20
+     - The headroom bench set Iy by alter before each transient, but the fixture's Iy source is a pulse that a transient follows from its first value, so Iy stayed at zero and the four full-scale outputs were 23 to 36 nA; the row judged an output that was zero, and the true margin at ff_hot was -395 mV.
+     - high
+     - The bench is a DC sweep of VDDA at the four full-scale points with both input ammeters in its data, and its post script fails when an input is not within 1 % of +-10 uA. The honest sweep showed the loop's supply window (the failure note Loop supply window), which the loop was changed to mend.
+     - headroom at every corner, extracted core; tests/test_measure.py feeds the post script a written case with Iy at zero, which must fail
 
 Results of the review bench
 ---------------------------
 
-The figures that no row of the specification holds come from the review bench (benches/review.sp), run on the schematic with no mismatch by ``signoff sim signoff/zarwatt.toml review --corner tt --at temp=-40,105`` and ``--corner tt,ss_cold,ff_hot``, after the change to the folded copies. The vertex is where a fitted parabola of the output against the injected current has its minimum, so a shift of 1 uA passes about 1 uA times Iy/IB/8 to the output of a lone loop. The loop's output is read from an M12 copy, as before, so the vertex figures compare with the first circuit's.
+The figures that no row of the specification holds come from the review bench (benches/review.sp), run on the schematic with no mismatch by ``signoff sim signoff/zarwatt.toml review --schematic --corner tt --at temp=-40,105`` and ``--corner tt,ss_cold,ff_hot``, after the loop's supply-window change (the failure note Loop supply window). The vertex is where a fitted parabola of the output against the injected current has its minimum, so a shift of 1 uA passes about 1 uA times Iy/IB/8 to the output of a lone loop. The loop's output is read from an M12 copy, as before, so the vertex figures compare with the first circuit's.
 
 .. list-table::
    :header-rows: 1
@@ -123,37 +128,37 @@ The figures that no row of the specification holds come from the review bench (b
      - Injection-node pole (MHz)
      - Input resistance at +-10 uA (kOhm)
    * - tt, 27 C
-     - 0.62
+     - 0.61
      - 0.00
-     - 2.47
-     - 35.6
+     - 2.41
+     - 36.1
      - 14.3
    * - tt, -40 C
-     - -0.65
+     - -0.64
      - 0.00
-     - 2.45
-     - 42.3
+     - 2.36
+     - 42.9
      - 11.4
    * - tt, 105 C
-     - 2.00
+     - 1.97
      - 0.00
-     - 2.19
-     - 30.7
+     - 2.14
+     - 31.1
      - 17.6
    * - ss_cold
-     - -0.57
+     - -0.59
      - 0.00
-     - 2.34
-     - 41.9
+     - 2.26
+     - 41.8
      - 11.5
    * - ff_hot
-     - 1.92
+     - 1.89
      - 0.00
-     - 2.31
-     - 30.6
+     - 2.24
+     - 31.4
      - 17.5
 
-A lone loop moves its vertex by about 1.3 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at every corner, and the input resistance under 20 kOhm.
+A lone loop moves its vertex by about 1.3 uA between 27 C and either end of the range, while the pair stays at zero. The two loops of the pair are identical here, so its zero shows the cancellation of the Kp/Kn term and says nothing of mismatch, which the offset rows cover. The injection-node pole stays above the 20 MHz target at every corner, and the input resistance under 20 kOhm. These poles are the schematic core's; with the drawn core (``signoff sim signoff/zarwatt.toml review --corner tt``, extracted) the pole is 27.6 MHz at tt, still above the target, and the other figures are unchanged.
 
 The start-up bench prints max_v18_v, the widest spread between any two nets of the StrongARM latch at any instant, through the offset reading, the six decisions and the trimmed run. The latch was changed to cut its overshoot at the clock edges (the failure note Latch overshoot), which took the figure at ff_hot from 2.07 V to 2.007 V on the start-up bench. With zw_sar in the bench, its own output cell clocks the latch with faster edges, and the figure is 2.025 V at ff_hot in the sign-off run. The figure starts at VDDL, 1.98 V at ff_hot, so the project's row v18_rating stays open there after three recorded attempts, and is listed with its best figure. In the 30-sample run at tt (below) one mismatch sample reached 2.04 V, so the latch's overshoot also depends on its matching; the row itself is judged without mismatch.
 

@@ -7,6 +7,8 @@ set size(m8)   {12 8 4}   ;# M8, M10 and the M10 copy, one row in one well
 set size(m12)  {4 8 4}    ;# M12 with its copy, and the fold diode with its copy
 set size(mf)   {12 2 8}
 set size(pb)   {12 8 1}
+set size(pbc)  {12 4 1}   ;# xpb's cascode, in a well of its own on pb
+set size(sh)   {8 2 2}    ;# shift copy, 16 um in two fingers to keep the feed row's height
 set size(nb)   {16 8 2}   ;# each of the stacked halves, nb0 nb2 and nb1 nb3
 set size(sf)   {12 1 2}
 set size(ps)   {12 4 1}
@@ -19,7 +21,14 @@ set size(rm)   {12 6 1}
 set size(lr)   {8 4 1}
 set size(ld)   {12 8 1}
 set size(rz)   {1 12}
+set size(rs)   {0.35 11.5 12}  ;# shift resistor: W, L, segments in series
+set size(cb)   {15 15}
 set size(cc)   {40 40}
+set size(lc)   {1 4 1}    ;# cascode line of xpb: sink pair and narrow diode
+set size(lcd)  {1 20 1}   ;# L of 24 has no model bin
+set size(shd)  {16 2 1}   ;# shift line: diode, fixed current, long NMOS diode
+set size(sc)   {3 4 1}
+set size(sn)   {1 20 1}
 
 set pitch 0.9            ;# m3 track pitch
 set top zw_core
@@ -222,25 +231,31 @@ chan p2 [expr {$yP2 + 1.3}] {s y in f n1}
 lassign [pairs s [list [list y n1 [expr {$f8 / 2}]] [list in in [expr {$f8 / 2}]] [list f in [expr {$f8 / 2}]]]] st gt
 mos p2 p $w8 $l8 2.0 $yP2 $st $gt s
 
-# P1: feed device, IB source into M5, level shift
+# P1: feed device, IB source into M5 with its cascode, level shift with its well shift
 lassign $size(mf) wf lf
 lassign $size(pb) wpb lpb
+lassign $size(pbc) wpbc lpbc
+lassign $size(sh) wsh lsh
 lassign $size(ps) wps lps
 lassign $size(sf) wsf lsf
 lassign $size(rz) wr lr
 set rh [expr {$lr / 2.0 + 2.645}]   ;# resistor ring, centre to top
-set yP1 [expr {max([above $::chtop(p2) [expr {max($wf, $wpb, $wps, $wsf)}] p], $::chtop(p2) + 1.6 + 2 * $rh)}]
-chan p1 [expr {$yP1 + 1.3}] {VDDA VSS s fg n1 vbl ps0 vbp vcp y yc}
+set yP1 [expr {max([above $::chtop(p2) [expr {max($wf, $wpb, $wpbc, $wsh, $wps, $wsf)}] p], $::chtop(p2) + 1.6 + 2 * $rh)}]
+chan p1 [expr {$yP1 + 1.3}] {VDDA VSS s fg n1 vbl ps0 vbp vcp y yc pb vcl bw vshift}
 lassign [simple mf {VDDA s} fg] st gt
 set x [mos p1 p $wf $lf 2.0 $yP1 $st $gt VDDA]
-lassign [simple pb {VDDA n1} vbl] st gt
+lassign [simple pb {VDDA pb} vbl] st gt
 set x [mos p1 p $wpb $lpb [expr {$x + 2.2}] $yP1 $st $gt VDDA]
+lassign [simple pbc {pb n1} vcl] st gt
+set x [mos p1 p $wpbc $lpbc [expr {$x + 2.2}] $yP1 $st $gt pb]
+lassign [simple sh {VDDA bw} vshift] st gt
+set x [mos p1 p $wsh $lsh [expr {$x + 2.2}] $yP1 $st $gt VDDA]
 lassign [simple ps {VDDA ps0} vbp] st gt
 set x [mos p1 p $wps $lps [expr {$x + 2.2}] $yP1 $st $gt VDDA]
 lassign [simple ps {ps0 fg} vcp] st gt
 set x [mos p1 p $wps $lps [expr {$x + 2.2}] $yP1 $st $gt ps0]
 lassign [simple sf {fg VSS} y] st gt
-set x [mos p1 p $wsf $lsf [expr {$x + 2.2}] $yP1 $st $gt fg]
+set x [mos p1 p $wsf $lsf [expr {$x + 2.2}] $yP1 $st $gt bw]
 # zero resistor on the substrate, y at the top end
 set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $wr l $lr viagt 100 viagb 100]]
 load zw_rz; sky130::sky130_fd_pr__res_high_po_0p35_draw $p; save zw_rz; load zw_core_loop
@@ -253,10 +268,45 @@ set yb [expr {$ry - $lr / 2.0 - 1.0}]
 hwire m1 $yb $rx [expr {$rx + 1.8}] 0.3
 term p1 yc [expr {$rx + 1.8}] $yb
 term p1 VSS [expr {$rx - 0.75}] [expr {$ry + $rh}]
+# shift resistor: segments side by side, joined on m2 alternately at the bottom and the top
+lassign $size(rs) wrs lrs nrs
+set p [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w $wrs l $lrs viagt 100 viagb 100]]
+load zw_rs; sky130::sky130_fd_pr__res_high_po_0p35_draw $p; save zw_rs; load zw_core_loop
+set rsh [expr {$lrs / 2.0 + 2.645}]
+set rsy [expr {$yP1 - $rh}]
+set rspitch 2.6
+set rsx0 [expr {$rx + 4.0}]
+for {set k 0} {$k < $nrs} {incr k} {
+  set sx [expr {$rsx0 + $k * $rspitch}]
+  box values 0 0 0 0
+  getcell zw_rs child 0 0 parent [g $sx]um [g $rsy]um
+  term p1 VSS [expr {$sx - 0.75}] [expr {$rsy + $rsh}]
+  set ytopc [expr {$rsy + $lrs / 2.0 + 1.0}]
+  set ybotc [expr {$rsy - $lrs / 2.0 - 1.0}]
+  if {$k == 0} { term p1 bw $sx $ytopc }
+  if {$k == $nrs - 1} { term p1 fg $sx [expr {$k % 2 ? $ytopc : $ybotc}] }
+  if {$k < $nrs - 1} {
+    set yj [expr {$k % 2 ? $ytopc : $ybotc}]
+    via 1 $sx $yj; via 1 [expr {$sx + $rspitch}] $yj
+    hwire m2 $yj $sx [expr {$sx + $rspitch}] 0.3
+  }
+}
+set xrsend [expr {$rsx0 + ($nrs - 1) * $rspitch + 1.0}]
+# well-shift capacitor over the feed device, bw on the top plate; the row has no m3 and no riser there
+lassign $size(cb) wcb lcb
+set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $wcb l $lcb]]
+load zw_cb; sky130::sky130_fd_pr__cap_mim_m3_1_draw $p; save zw_cb; load zw_core_loop
+set cbx [expr {2.0 + $lf * [lindex $size(mf) 2] / 2.0 + 2.0}]
+if {$xrsend > $bw - 1.0} { error "shift resistor reaches the next block" }
+set cby [expr {$yP1 - $rh}]
+box values 0 0 0 0
+getcell zw_cb child 0 0 parent [g $cbx]um [g $cby]um
+riser bw [expr {$cbx - 2.0}] {p1} [expr {$cby + $lcb / 2.0 - 0.3}]
+riser fg [expr {$cbx + $wcb / 2.0 + 0.72}] {p1} [expr {$cby + $lcb / 2.0 - 0.3}]
 set bh [expr {$::chtop(p1) + 1.0}]  ;# block height
 
 # globals reach both block edges
-foreach {ch nets} {n2 {VSS vcc} n1 {VSS vbn} p1 {VDDA VSS vbl vbp vcp}} {
+foreach {ch nets} {n2 {VSS vcc} n1 {VSS vbn} p1 {VDDA VSS vbl vbp vcp vcl vshift}} {
   foreach net $nets { extent $ch $net 0.25; extent $ch $net [expr {$bw - 0.25}] }
 }
 # block nets between channels, and the loop's outer pins at the top edge
@@ -291,7 +341,7 @@ box values 0 [g [expr {-$dnw}]]um [g $qw]um [g $dnw]um
 sky130::mvdeep_nwell_draw
 
 # block tracks seen from the top cell
-set globals {VSS VDDA vbn vcc vbl vbp vcp}
+set globals {VSS VDDA vbn vcc vbl vbp vcp vcl vshift}
 foreach key [array names blktrk] {
   lassign [split $key ,] ch net
   if {[lsearch $globals $net] < 0} continue
@@ -303,7 +353,7 @@ foreach key [array names blktrk] {
 
 # outer channels above and below the quad
 set ytop [expr {$bh + 1.5}]
-chan top $ytop {VSS VDDA vbn vcn vbp vcp vbl vcc d1 ocore yc1a yc2a}
+chan top $ytop {VSS VDDA vbn vcn vbp vcp vbl vcc d1 ocore yc1a yc2a vcl vshift}
 set botnets {VSS yc1b yc2b ocore d1}
 chan bot [expr {-$bh - 1.5 - ([llength $botnets] - 1) * $pitch}] $botnets
 
@@ -387,12 +437,35 @@ chan r3 [expr {$yR3 + 1.3}] {VDDA d1 pi po}
 lassign [pairs VDDA [list [list pi d1 [expr {$fmi / 2}]] [list po d1 [expr {$fmi / 2}]]]] st gt
 set x [mos r3 p $wmi $lmi $xc0 $yR3 $st $gt VDDA]
 set xend [expr {max($xend, $x, $xc0 + 4 * $chw + 2.0)}]
-if {$::chtop(r3) + 1.5 > $ytop - 3.0 - $lc} { error "subtractor rows reach the upper capacitors" }
+
+# R4: cascode line of xpb and the well-shift line
+lassign $size(lc) wlc llc
+lassign $size(lcd) wlcd llcd
+lassign $size(shd) wshd lshd
+lassign $size(sc) wsc lsc
+lassign $size(sn) wsn lsn
+set yR4 [above [expr {$::chtop(r3) + 1.5}] [expr {max($wlc, $wlcd, $wshd, $wsc, $wsn)}] p]
+chan r4 [expr {$yR4 + 1.3}] {VDDA VSS vbn vcn vbp vcl vshift lc0}
+lassign [simple lcd {VDDA vcl} vcl] st gt
+set x [mos r4 p $wlcd $llcd $xc0 $yR4 $st $gt VDDA]
+lassign [simple shd {VDDA vshift} vshift] st gt
+set x [mos r4 p $wshd $lshd [expr {$x + 2.2}] $yR4 $st $gt VDDA]
+lassign [simple sc {VDDA vshift} vbp] st gt
+set x [mos r4 p $wsc $lsc [expr {$x + 2.2}] $yR4 $st $gt VDDA]
+lassign [simple lc {VSS lc0} vbn] st gt
+set x [mos r4 n $wlc $llc [expr {$x + 2.2}] $yR4 $st $gt VSS]
+lassign [simple lc {lc0 vcl} vcn] st gt
+set x [mos r4 n $wlc $llc [expr {$x + 1.0}] $yR4 $st $gt VSS]
+lassign [simple sn {VSS vshift} vshift] st gt
+set x [mos r4 n $wsn $lsn [expr {$x + 1.0}] $yR4 $st $gt VSS]
+set xend [expr {max($xend, $x)}]
+if {$::chtop(r4) + 1.5 > $ytop - 3.0 - $lc} { error "subtractor rows reach the upper capacitors" }
 
 # right column risers
 set xr [expr {$xend + 1.0}]
-foreach {net chs} {VSS {top r2} VDDA {top r2 r3} vbn {top r2} vcn {top r2} vbp {top r2} vcp {top r2}
-                   vbl {top r2} vcc {top r2} d1 {top bot r2 r3} ocore {top bot r2} pi {r2 r3} po {r2 r3}} {
+foreach {net chs} {VSS {top r2 r4} VDDA {top r2 r3 r4} vbn {top r2 r4} vcn {top r2 r4} vbp {top r2 r4} vcp {top r2}
+                   vbl {top r2} vcc {top r2} d1 {top bot r2 r3} ocore {top bot r2} pi {r2 r3} po {r2 r3}
+                   vcl {top r4} vshift {top r4}} {
   riser $net $xr $chs
   set xr [expr {$xr + 1.0}]
 }

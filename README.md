@@ -2,7 +2,7 @@
 
 zarwatt is a four-quadrant current-mode multiplier for SKY130 that gives Iout = Ix*Iy/IB for Ix and Iy of either sign up to 10 uA, with IB = 10 uA. It forms the instantaneous power of a bidirectional load-switch and charger channel, so it nulls its own output offset at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search.
 
-The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every loop device has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order loop error.
+The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every device of the translinear loop has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order loop error.
 
 Each loop hands the subtractor the sum of its two signal-device currents, IP + IN, from one copy of M12 and one copy of M10. The M10 copy is a PMOS from the loop's node S with its gate on the injection node, folded down into an NMOS diode sized like M12, because S sits above VMID at the fast hot corner. The sum holds no term linear in the injected current, so a DC error e of the input stage reaches the output only as e^2/(8 IB) at zero input, and the offset before trim is set by the loops, their copies and the subtractor mirror.
 
@@ -43,19 +43,22 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| function, error at the four full-scale points | at most 10 % | 1.03 % | 4.14 % | 1.91 % | transfer |
-| nonlinearity | at most 2.5 % | 1.16 % | 0.91 % | 1.61 % | linearity |
+| function, error at the four full-scale points | at most 10 % | 2.19 % | 5.41 % | 0.70 % | transfer |
+| nonlinearity | at most 2.5 % | 1.17 % | 0.92 % | 1.61 % | linearity |
 | resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.73 % | 2.78 % | 3.75 % | step |
 | offset after calibration, worst of 10 samples | at most 150 nA | 26 nA | 33 nA | 34 nA | startup |
 | offset before trim, 10 samples | reported | 35 to 513 nA | 55 to 636 nA | 17 to 419 nA | startup |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | startup |
 | noise, 1 kHz to 1 MHz | at most 25 nA rms | 6.5 nA | 6.3 nA | 6.7 nA | noise |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.65 MHz | 6.60 MHz | 6.76 MHz | ac |
-| power, both rails, worst input | at most 2.0 mW | 1.88 mW | | | power |
-| headroom margin | at least 0 mV | 1085 mV | 566 mV | 1657 mV | headroom |
-| stability, worst loop and input | at least 45 deg | 63.1 deg | 68.9 deg | 57.0 deg | stability |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.45 MHz | 6.46 MHz | 6.49 MHz | ac |
+| power, both rails, worst input | at most 2.0 mW | 1.92 mW | | | power |
+| headroom margin | at least 0 mV | 535 mV | 245 mV | 1080 mV | headroom |
+| gain's supply sensitivity at the corner supply (reported) | none | 0.97 %/V | 1.15 %/V | 0.84 %/V | headroom |
+| supply at which an output has moved 1 uA (reported) | none | 2.46 V | 2.69 V | 2.24 V | headroom |
+| stability, worst loop and input | at least 45 deg | 63.7 deg | 66.6 deg | 57.7 deg | stability |
 | model agreement, nonlinearity | at most 0.5 pp | 0.008 pp | | | model, against the transistors |
-| THD, Ix = 10 uA, Iy 20 uA p-p (stretch) | at most 1 % | 0.44 % | 0.30 % | 0.57 % | model |
+| model nonlinearity (the project's row model_nonlinearity) | at most 2.5 % | 1.16 % | | | model |
+| THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.44 % | 0.30 % | 0.57 % | model |
 | logic bench, failed checks | 0 | 0 | | | logic, RTL in Icarus |
 | reset test, unknown outputs | 0 | 0 | | | logic, RTL in Icarus |
 | setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 16.63 ns | | | flow, routed |
@@ -63,11 +66,13 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 | detailed-routing violations | 0 | 0 | | | flow, routed |
 | 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.85 V | 1.67 V | 2.03 V, missed | startup |
 
+The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points and reads both inputs back from their ammeters. Its first version, a transient ramp, never applied Iy (the failure note Headroom bench that never applied Iy); the honest sweep missed the row at ff_hot by 395 mV, because each loop's feedback node followed VDDA, and the loop's level shift was changed to mend it (the failure note Loop supply window). The whole-circuit DC sweeps clear ngspice's HSPICE flag once the deck is read, which takes the linearity bench from 205 to 325 s of CPU a corner to 40 to 54 s and the headroom bench to 48 to 56 s (the failure note Linearity grid in gmin stepping).
+
 The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with the records of those three attempts (doc/attempts/) and stays on signoff/pending, which CI prints, beside the averaging items not built yet. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities of the extracted core, and 30 samples of the schematic core at tt and ss_cold (`make offset-samples`) gave 0.27 and 0.30 uA. The model's 10,000 draws a corner (`make cal-stats`, the note Model of errors and noise) find no part beyond the 1.26 uA trim range and none over 150 nA after calibration.
 
-The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC clean in KLayout's deck and Magic's full rules, LVS match, 83,193 um2. Its four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, the NMOS halves of all four in one deep n-well band, each loop's M8, M10 and M10 copy in an n-well tied to its own S, and every matched row closed by dummies.
+The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC clean in KLayout's deck and Magic's full rules, LVS match, 87,664 um2. Its four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, the NMOS halves of all four in one deep n-well band, each loop's M8, M10 and M10 copy in an n-well tied to its own S, and every matched row closed by dummies.
 
 ![The drawn core](doc/zw_core_layout.png)
 
@@ -91,7 +96,7 @@ Averaging mode integrates the product current on Cint, balances it cycle by cycl
 | averaging gate | spice/zw_steer.spice | in zw_analog with averaging held off; run gate resistance unchanged |
 | averager and zw_logic | rtl/zw_avg.sv, rtl/zw_logic.sv | RTL with its self-checking bench and reset test in the logic row; not yet through the flow or d_cosim |
 
-zw_analog holds avg low and ties sum and vint to VMID, where zw_avgint parks them when it is off. The failure notes in doc/failures/ (Averaging reference first cut, Preamp averaging stress, zw_avgint first cut, Averaging bench first cut, Linearity grid in gmin stepping) give the open causes.
+zw_analog holds avg low and ties sum and vint to VMID, where zw_avgint parks them when it is off. The failure notes in doc/failures/ (Averaging reference first cut, Preamp averaging stress, zw_avgint first cut, Averaging bench first cut) give the open causes.
 
 ## Model
 
@@ -102,7 +107,7 @@ The Python model of errors and noise (model/, described in the note Model of err
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit | an input-stage copy's cascode gate on the wrong bias line (tests/faults/input_cascode_gate.patch) | function, every corner |
-| fault_circuit_model | the IY copy into i1a drawn 37 um wide instead of 36 um, which the model sees as HD2 (tests/faults/input_copy_width.patch) | nonlinearity, every corner |
+| fault_circuit_model | the IY copy into i1a drawn 37 um wide instead of 36 um, which the model sees as HD2 (tests/faults/input_copy_width.patch) | model_nonlinearity at tt: the model built from the faulty copy's block simulations reads 4.35 % against 2.5 % (1.16 % without the fault), the transistor grid in the same run 4.32 % |
 | fault_logic | the search keeps the trial bit when comp is high (tests/faults/sar_comp_polarity.patch) | logic_bench |
 | fault_avg_logic | the averager's d follows comp instead of its inverse (tests/faults/avg_d_polarity.patch) | logic_bench |
 | fault_layout | each loop's PMOS well tied to VDDA in the drawn core (tests/faults/loop_well_on_vdda.patch) | LVS of zw_core |

@@ -2,7 +2,7 @@
 
 zarwatt is a four-quadrant current-mode multiplier IP for SKY130. It gives Iout = Ix*Iy/IB for input currents Ix and Iy of either sign up to 10 uA, with IB = 10 uA, so full scale is 10 uA in and 10 uA out. It forms the instantaneous power of a bidirectional load-switch and charger channel from a sensed current and a sensed voltage, and it nulls its own output offset once at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search.
 
-The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every loop device has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order error of a loop.
+The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every device of the translinear loop (M5, M8, M10, M12) has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order error of a loop.
 
 ## Block diagram
 
@@ -53,19 +53,22 @@ Every transistor figure below comes from one whole sign-off run as CI makes it (
 
 | Row | Limit | Min | Typical | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
-| function, error at the four full-scale points | at most 10 % | 1.03 % | 1.03 % | 4.14 % | ss_cold | extracted core |
-| nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.91 % | 1.16 % | 1.61 % | ff_hot | extracted core |
+| function, error at the four full-scale points | at most 10 % | 0.70 % | 2.19 % | 5.41 % | ss_cold | extracted core |
+| nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.92 % | 1.17 % | 1.61 % | ff_hot | extracted core |
 | resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.73 % | 0.73 % | 3.75 % | ff_hot | extracted core |
 | offset after calibration | at most 150 nA | 0.1 nA | 0.1 to 27.8 nA | 46.2 nA | ff_hot, sample 2 | extracted core, 30 samples |
 | offset before trim (reported) | none | 17 nA | 35 to 513 nA | 636 nA | ss_cold | extracted core, 30 samples |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | every corner | extracted core, routed logic |
 | noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.48 nA | 6.71 nA | ff_hot | extracted core, `.noise` |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.60 MHz | 6.65 MHz | 6.76 MHz | ss_cold | extracted core |
-| power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.884 mW | | tt | extracted core |
-| headroom margin at the corner supply | at least 0 mV | 566 mV | 1085 mV | 1657 mV | ss_cold | extracted core |
-| stability, worst loop and input | at least 45 deg | 57.0 deg | 63.1 deg | 68.9 deg | ff_hot | extracted core |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.45 MHz | 6.45 MHz | 6.49 MHz | tt | extracted core |
+| power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.923 mW | | tt | extracted core |
+| headroom margin at the corner supply | at least 0 mV | 245 mV | 535 mV | 1080 mV | ss_cold | extracted core |
+| gain's supply sensitivity at the corner supply (reported) | none | 0.84 %/V | 0.97 %/V | 1.15 %/V | ss_cold | extracted core |
+| supply at which an output has moved 1 uA (reported) | none | 2.24 V | 2.46 V | 2.69 V | ss_cold | extracted core |
+| stability, worst loop and input | at least 45 deg | 57.7 deg | 63.7 deg | 66.6 deg | ff_hot | extracted core |
 | model agreement, nonlinearity | at most 0.5 pp | | 0.008 pp | | tt | model against extracted core |
-| THD, Ix = 10 uA, Iy 20 uA p-p (stretch) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |
+| model nonlinearity, model_nonlinearity (the project's row) | at most 2.5 % | | 1.16 % | | tt | model |
+| THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |
 | logic bench, failed checks | 0 | | 0 | | | RTL, Icarus |
 | reset test, unknown outputs | 0 | | 0 | | | RTL, Icarus |
 | setup slack, slow and fast, 5 % derate | at least 0 ns | | 16.63 ns | | slow | routed zw_sar, OpenROAD |
@@ -73,9 +76,11 @@ Every transistor figure below comes from one whole sign-off run as CI makes it (
 | detailed-routing violations | 0 | | 0 | | | routed zw_sar, OpenROAD |
 | 1.8 V device stress, v18_rating (the project's row) | at most 1.98 V | 1.67 V | 1.85 V | 2.03 V | ff_hot, missed | extracted core |
 
-The drawn core signs off on its own (`signoff run signoff/zw_core.toml`, the same CI): DRC clean, LVS match, 83,193 um2, and its product at the core's own pins 10.07, 10.37 and 9.80 uA against the ideal 10 uA at tt, ss_cold and ff_hot.
+The drawn core signs off on its own (`signoff run signoff/zw_core.toml`, the same CI): DRC clean, LVS match, 87,664 um2, and its product at the core's own pins 10.07, 10.37 and 9.80 uA against the ideal 10 uA at tt, ss_cold and ff_hot.
 
 Power is that of the analog blocks after calibration, from the power bench. The logic adds about 2.3 uW at 1 MHz, an estimate by OpenROAD's report_power on the routed zw_sar at the typical Liberty with the inputs toggling at 10 % (`make logic-power`).
+
+The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points, with both inputs read back from their ammeters. All four outputs stay within 1 % of full scale of their value at the top of the sweep down to 2.77 V at tt, 2.76 V at ss_cold and 2.52 V at ff_hot, and the gain changes by 0.8 to 1.2 % per volt near the corner supply. Each loop's level-shift follower has its well lifted above its source by a current that grows with VDDA, which keeps M8 and its sink in saturation over that range (the failure note Loop supply window). The stability row is the phase margin of a second-order response with the overshoot of the worst record, a 0.5 uA Iy step at zero and at the four full-scale inputs, read at every loop's feedback node.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities (the note Model of errors and noise), so the 1.26 uA trim range is 4.5 sigma at ss_cold. The 10,000-draw runs of the model find no part beyond the trim range and none over 150 nA after calibration (worst 75 nA, ff_hot).
 
@@ -121,7 +126,7 @@ The offset distributions come from 10,000 draws a corner through the search of z
 
 ## Layout
 
-The core (both squarers and the subtractor) is drawn by layout/zw_core.tcl from the kit's device generators: 83,193 um2, DRC clean in KLayout's deck and Magic's full rules, LVS match (`signoff run signoff/zw_core.toml`). The four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, with the NMOS halves in one deep n-well band and each loop's PMOS devices in an n-well tied to its own S. zw_sar is placed and routed by the kit's stock OpenROAD flow on an 80 x 80 um die. The other analog blocks are not drawn yet.
+The core (both squarers and the subtractor) is drawn by layout/zw_core.tcl from the kit's device generators: 87,664 um2, DRC clean in KLayout's deck and Magic's full rules, LVS match (`signoff run signoff/zw_core.toml`). The four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, with the NMOS halves in one deep n-well band and each loop's M8, M10 and M10 copy in an n-well tied to its own S. Each loop's feed row also holds xpb's cascode, the level-shift follower in a well of its own, the shift resistor as twelve segments and the well capacitor over the feed device. zw_sar is placed and routed by the kit's stock OpenROAD flow on an 80 x 80 um die. The other analog blocks are not drawn yet.
 
 ![The drawn core](zw_core_layout.png)
 
@@ -140,7 +145,7 @@ zw_sar is synthesisable SystemVerilog (rtl/zw_sar.sv) on sky130_fd_sc_hd: 18 res
 
 ## Model
 
-The Python model (model/) predicts the output from block simulations at the corner: each loop's simulated transfer curve with its approach to cut-off, the input stage's copy gains (HD2, "Design of a high-linear, high-precision analog multiplier, free from body effect", Section 3.1), the NMOS/PMOS transconductance mismatch of each loop (HD3, Section 3.2), the trim DAC's steps, the comparator's threshold and the output noise density. Against the whole circuit's 11 x 11 grid in the same run it gives 1.152 % nonlinearity where the transistors give 1.160 % at tt, a difference of 0.008 pp. The model runs the long records: THD against amplitude and 10,000 offset draws a corner through the search.
+The Python model (model/) predicts the output from block simulations at the corner: each loop's simulated transfer curve with its approach to cut-off, the input stage's copy gains (HD2, "Design of a high-linear, high-precision analog multiplier, free from body effect", Section 3.1), the NMOS/PMOS transconductance mismatch of each loop (HD3, Section 3.2), the trim DAC's steps, the comparator's threshold and the output noise density. Against the whole circuit's 11 x 11 grid in the same run it gives 1.158 % nonlinearity where the transistors give 1.166 % at tt, a difference of 0.008 pp. The project's row model_nonlinearity holds the model's own figure to the specification's 2.5 %, and the planted fault fault_circuit_model (the IY copy into i1a one micron too wide) takes it to 4.35 %. The model runs the long records: THD against amplitude and 10,000 offset draws a corner through the search.
 
 ## Open item
 

@@ -1,5 +1,7 @@
-# Headroom sweep stuck in gmin stepping
+# Headroom bench that never applied Iy
 
-A DC sweep of VDDA at the four full-scale points fell into gmin stepping at every point of its second sweep and ran for over ten minutes without finishing.
+The headroom bench first swept VDDA by `.dc` at the four full-scale points, and every point of its second sweep fell into gmin stepping, so it ran for over ten minutes without finishing. It was changed to ramp VDDA in a transient at 10 mV/us and to set Ix and Iy by `alter` before each `tran`. The fixture's Iy source is a pulse, and a transient follows a pulse from its first value, so Iy stayed at zero in every run: the four "full-scale" outputs were 23, 36, 36 and 23 nA at tt, and the margins of 1085, 566 and 1657 mV at tt, ss_cold and ff_hot judged an output that was zero.
 
-Fix: the headroom bench ramps VDDA in a transient at 10 mV/us, slow enough to be quasi-static, and resamples each record with linearize so that the four outputs share one VDDA axis.
+Cause of the gmin stepping: under signoff's start-up file ngspice runs in its HSPICE compatibility mode, which starts every `.dc` point afresh from junction values. The two control lines of the tool notes ("ngspice") that clear that flag once the deck is read, with the tighter reltol that goes with them, let each point start from the previous one.
+
+Fix: the bench is a `.dc` sweep of VDDA from the corner supply plus 0.4 V down to 2.0 V in 5 mV steps, at each full-scale point, with those control lines. Its data holds both input ammeters, and the post script fails when an input is not within 1 % of its +-10 uA (tests/test_measure.py feeds it a written case with Iy at zero, which must fail). The honest sweep showed the loop's supply window, the failure note Loop supply window.

@@ -41,3 +41,18 @@ Each bench ran once a corner with the lines and once from the committed decks wi
 The transfer bench's four points cost little either way; its time is the trim's operating point and the netlist. The model bench's CPU is the whole bench, block simulations included.
 
 The block-level sweeps of the model bench (each loop alone, the input stage alone) and of the plan review still run under the flag.
+
+## Headroom bench
+
+The headroom bench's sweeps of VDDA take the same lines. Each `dc` command still starts its first point from junction values, about 7 s at tt, so the bench takes v_corner from the source instead of an operating point and runs Ix as the outer sweep of two commands, one for each sign of Iy, in place of four. At tt that took the figures unchanged (535 mV, 0.9688 %/V, 2.46 V) from 71.5 to 51.7 s.
+
+| Bench | Corner | CPU, s |
+|---|---|---|
+| headroom | tt | 51.7 |
+| headroom | ss_cold | 56.3 |
+| headroom | ff_hot | 48.2 |
+| linearity | tt | 48.4 |
+| linearity | ss_cold | 54.1 |
+| linearity | ff_hot | 40.2 |
+
+User time of `signoff sim signoff/zarwatt.toml BENCH --corner CORNER`, core extraction included, with the changed loop (the failure note Loop supply window); four such runs shared the machine at a time.
