@@ -1,7 +1,7 @@
 * zarwatt fixture: zw_analog with its trim code and controls from the bench
 .include ../spice/zw_analog.spice
 .include sources.sp
-.param code=32 calv=0 halfv=0 clkon=0
+.param code=32 calv=0 halfv=0 clkon=0 avgv=0 holdv=1 dv=0 chopv=0
 
 * trim code and controls from VDDL logic drivers, 500 Ohm
 vt0 t0d 0 {vddl*(floor(code/1)-2*floor(code/2))}
@@ -20,6 +20,14 @@ rt4 t4d trim4 500
 rt5 t5d trim5 500
 rcal cald cal 500
 rhalf halfd half 500
+vavg avgd 0 {vddl*avgv}
+vhold holdd 0 {vddl*holdv}
+vdin dd 0 {vddl*dv}
+vchop chopd 0 {vddl*chopv}
+ravg avgd avg 500
+rhold holdd hold 500
+rd dd d 500
+rchop chopd chop 500
 
 * comparator clock: rising 0.5 us into each 1 us cycle, 5 ns edges
 vclk clkd 0 pulse(0 {vddl*clkon} 500n 5n 5n 490n 1u)
@@ -29,4 +37,4 @@ ccomp comp 0 5f
 * output latch from a known state: a failed operating point leaves it metastable
 .ic v(xdut.xlatch.q)=0
 
-xdut vdda vddl 0 ibias ix iy vmid iout trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp zw_analog
+xdut vdda vddl 0 ibias ix iy vmid iout trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk avg hold d chop comp zw_analog

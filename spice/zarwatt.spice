@@ -2,7 +2,8 @@
 .include zw_analog.spice
 
 .subckt zarwatt VDDA VDDL VSS IBIAS IX IY VMID IOUT CLK RST_N DONE SATURATED vddl=1.8
-xanalog VDDA VDDL VSS IBIAS IX IY VMID IOUT trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk comp zw_analog
+* averaging held off until zw_logic drives it: avg low, Cint held, d and chop low
+xanalog VDDA VDDL VSS IBIAS IX IY VMID IOUT trim0 trim1 trim2 trim3 trim4 trim5 cal half cmp_clk VSS VDDL VSS VSS comp zw_analog
 
 * logic inputs, switching at half the rail like the input gates
 aread [comp RST_N CLK] [comp_d rst_d clk_d] zw_sar_read
