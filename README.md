@@ -39,23 +39,23 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, calibrat
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it. The offset after calibration comes from the run with the preamp's input selector and the steering's averaging gate in zw_analog (averaging held off); the other figures did not move with that change. The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and the start-up logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
+Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it, on a clean clone with zw_avgint and zw_avgref in zw_analog and averaging held off. The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and the start-up logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | function, error at the four full-scale points | at most 10 % | 2.19 % | 5.41 % | 0.70 % | transfer |
 | nonlinearity | at most 2.5 % | 1.17 % | 0.92 % | 1.61 % | linearity |
-| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.73 % | 2.78 % | 3.75 % | step |
-| offset after calibration, worst of 10 samples | at most 150 nA | 26 nA | 33 nA | 34 nA | startup |
-| offset before trim, 10 samples | reported | 35 to 513 nA | 55 to 636 nA | 17 to 419 nA | startup |
+| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.40 % | 4.00 % | 2.57 % | step |
+| offset after calibration, worst of 10 samples | at most 150 nA | 26 nA | 27 nA | 35 nA | startup |
+| offset before trim, 10 samples | reported | 30 to 395 nA | 15 to 437 nA | 18 to 360 nA | startup |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | startup |
 | noise, 1 kHz to 1 MHz | at most 25 nA rms | 6.5 nA | 6.3 nA | 6.7 nA | noise |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.45 MHz | 6.46 MHz | 6.49 MHz | ac |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.44 MHz | 6.45 MHz | 6.48 MHz | ac |
 | power, both rails, worst input | at most 2.0 mW | 1.92 mW | | | power |
 | headroom margin | at least 0 mV | 535 mV | 245 mV | 1080 mV | headroom |
 | gain's supply sensitivity at the corner supply (reported) | none | 0.97 %/V | 1.15 %/V | 0.84 %/V | headroom |
 | supply at which an output has moved 1 uA (reported) | none | 2.46 V | 2.69 V | 2.24 V | headroom |
-| stability, worst loop and input | at least 45 deg | 63.7 deg | 66.6 deg | 57.7 deg | stability |
+| stability, worst loop and input | at least 45 deg | 63.7 deg | 66.8 deg | 57.7 deg | stability |
 | model agreement, nonlinearity | at most 0.5 pp | 0.008 pp | | | model, against the transistors |
 | model nonlinearity (the project's row model_nonlinearity) | at most 2.5 % | 1.16 % | | | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.44 % | 0.30 % | 0.57 % | model |

@@ -55,17 +55,17 @@ Every transistor figure below comes from one whole sign-off run as CI makes it (
 |---|---|---|---|---|---|---|
 | function, error at the four full-scale points | at most 10 % | 0.70 % | 2.19 % | 5.41 % | ss_cold | extracted core |
 | nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.92 % | 1.17 % | 1.61 % | ff_hot | extracted core |
-| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.73 % | 0.73 % | 3.75 % | ff_hot | extracted core |
-| offset after calibration | at most 150 nA | 0.1 nA | 0.1 to 27.8 nA | 46.2 nA | ff_hot, sample 2 | extracted core, 30 samples |
-| offset before trim (reported) | none | 17 nA | 35 to 513 nA | 636 nA | ss_cold | extracted core, 30 samples |
+| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.40 % | 0.40 % | 4.00 % | ss_cold | extracted core |
+| offset after calibration | at most 150 nA | 0.1 nA | 0.1 to 25.8 nA | 34.9 nA | ff_hot, sample 8 | extracted core, 30 samples |
+| offset before trim (reported) | none | 15 nA | 30 to 395 nA | 437 nA | ss_cold | extracted core, 30 samples |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | every corner | extracted core, routed logic |
-| noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.48 nA | 6.71 nA | ff_hot | extracted core, `.noise` |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.45 MHz | 6.45 MHz | 6.49 MHz | tt | extracted core |
+| noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.49 nA | 6.73 nA | ff_hot | extracted core, `.noise` |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.44 MHz | 6.44 MHz | 6.48 MHz | tt | extracted core |
 | power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.923 mW | | tt | extracted core |
 | headroom margin at the corner supply | at least 0 mV | 245 mV | 535 mV | 1080 mV | ss_cold | extracted core |
 | gain's supply sensitivity at the corner supply (reported) | none | 0.84 %/V | 0.97 %/V | 1.15 %/V | ss_cold | extracted core |
 | supply at which an output has moved 1 uA (reported) | none | 2.24 V | 2.46 V | 2.69 V | ss_cold | extracted core |
-| stability, worst loop and input | at least 45 deg | 57.7 deg | 63.7 deg | 66.6 deg | ff_hot | extracted core |
+| stability, worst loop and input | at least 45 deg | 57.7 deg | 63.7 deg | 66.8 deg | ff_hot | extracted core |
 | model agreement, nonlinearity | at most 0.5 pp | | 0.008 pp | | tt | model against extracted core |
 | model nonlinearity, model_nonlinearity (the project's row) | at most 2.5 % | | 1.16 % | | tt | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |

@@ -36,32 +36,32 @@ Every deck includes the corner's header and netlist from signoff, so the core is
 | comparator | the same with the latch, clocked 0.5 us in | 13 transients, bisection on the ocore current | comparator threshold |
 | whole | fixture and trim of the linearity bench | DC, 11 x 11 grid | the transistor nonlinearity to compare with |
 
-The whole circuit's grid takes about 3.5 of the bench's 5 minutes at tt, because every DC point falls back to gmin stepping. The fall-back comes with ngspice's HSPICE compatibility mode (`ngbehavior=hsa`, set by signoff's start-up file and by the kit's own ngspice set-up) and shows already in zw_bias alone, whose cross-coupled cascode lines fail on every point of a sweep in that mode. More iterations (itl2 up to 20,000), tighter or looser tolerances and fixed gmin or source stepping did not help. One line of the grid without the mode converged directly on 8 of its 11 points in 10 s against 37 s, but the mode also scales the kit's model parameters, and the output moved by up to 9 nA. We keep the mode, so the model's whole-circuit grid is the linearity bench's own.
+The whole circuit's grid runs as the linearity bench's does, with ngspice's HSPICE compatibility flag cleared once the deck is read (the failure note Linearity grid in gmin stepping), and the bench takes about 2 minutes of CPU at tt (`signoff sim signoff/zarwatt.toml model --corner tt`, 121 s).
 
 ## Results
 
-From one run of the model bench at each corner (`signoff sim signoff/zarwatt.toml model --corner CORNER`). Model figures are marked model; the transistor nonlinearity is the whole circuit with the core extracted.
+From the model bench at each corner in the CI run of `make test` on a clean clone (the bench `model` of signoff/zarwatt.toml). Model figures are marked model; the transistor nonlinearity is the whole circuit with the core extracted.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| nonlinearity, whole circuit (%) | 1.160 | 0.909 | 1.611 |
-| nonlinearity, model (%) | 1.152 | 0.893 | 1.629 |
-| model_agreement, nl_delta_pp (at most 0.5 pp at tt) | 0.008 | 0.016 | 0.018 |
-| THD at Ix = 10 uA, Iy 20 uA p-p (stretch, at most 1 %), model | 0.44 % | 0.30 % | 0.57 % |
+| nonlinearity, whole circuit (%) | 1.166 | 0.921 | 1.615 |
+| nonlinearity, model (%) | 1.158 | 0.904 | 1.634 |
+| model_agreement, nl_delta_pp (at most 0.5 pp at tt) | 0.008 | 0.016 | 0.019 |
+| THD at Ix = 10 uA, Iy 20 uA p-p (stretch, at most 1 %), model | 0.44 % | 0.30 % | 0.58 % |
 | HD2, HD3, model | 0.03 %, 0.44 % | 0.01 %, 0.30 % | 0.06 %, 0.57 % |
-| nonlinearity with the cut-off term taken out, model (%) | 0.31 | 0.33 | 0.30 |
+| nonlinearity with the cut-off term taken out, model (%) | 0.31 | 0.33 | 0.31 |
 | trim code, model and whole circuit | 31, 31 | 31, 31 | 31, 31 |
-| loop dk, worst | -0.106 | 0.003 | -0.253 |
-| cut-off term at 20 uA injection (nA) | 207 | 137 | 288 |
+| loop dk, worst | -0.109 | 0.003 | -0.258 |
+| cut-off term at 20 uA injection (nA) | 210 | 140 | 293 |
 | trim DAC step (nA) | 40.18 | 39.60 | 40.81 |
 | half-LSB cell (nA) | -20.09 | -19.80 | -20.42 |
 | sense resistor (kOhm) | 49.9 | 57.4 | 42.4 |
-| comparator threshold (nA of ocore current) | -0.15 | 0.15 | -0.44 |
-| output noise 1 kHz to 1 MHz, input stage and core, `.noise` and model fit (nA rms) | 6.37, 6.43 | 6.16, 6.22 | 6.61, 6.66 |
+| comparator threshold (nA of ocore current) | -0.44 | 0.15 | -1.03 |
+| output noise 1 kHz to 1 MHz, input stage and core, `.noise` and model fit (nA rms) | 6.39, 6.43 | 6.15, 6.21 | 6.62, 6.66 |
 
 Most of the nonlinearity is the approach to cut-off. Taking the cut-off term out of the four loops leaves 0.3 %, which is the trim residual of up to half an LSB and the feedthrough of the input stage's DC errors, both linear in the inputs or constant. The third harmonic follows from the same term: a u^4 bend of each loop gives (Ix + Iy)^4 - (Ix - Iy)^4 = 8 Ix^3 Iy + 8 Ix Iy^3, an Iy^3 term at the output. dk is large at ff_hot, but the balanced pair cancels it. The second harmonic stays under 0.1 % at every corner.
 
-The bench took 5 min 5 s of CPU at tt, 3.5 min of it on the whole circuit's grid, and runs at all three corners in CI because the row thd holds every corner.
+The bench took 2 min 1 s of CPU at tt, and runs at all three corners in CI because the row thd holds every corner.
 
 ## THD against amplitude
 
@@ -110,17 +110,17 @@ No draw of the 30,000 lies beyond the trim range or ends over 150 nA. At 277 nA 
 
 ## Planted fault
 
-fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror device of the IY copy into i1a 37 um wide instead of 36 um. That copy then carries 2.8 % more of Idc + Iy, a gain error of 2.8 % on Iy and a DC error of about 0.4 uA into loop 1a. The model sees the gain error as HD2 and the DC error as a feedthrough linear in Ix and Iy, and the locked nonlinearity row catches it at every corner.
+fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror device of the IY copy into i1a 37 um wide instead of 36 um. That copy then carries 2.8 % more of Idc + Iy, a gain error of 2.8 % on Iy and a DC error of about 0.4 uA into loop 1a. The model, built from the faulty copy's own block simulations, sees the gain error as HD2 and the DC error as a feedthrough linear in Ix and Iy, and its nonlinearity crosses the specification's limit of 2.5 %, which the project's row model_nonlinearity holds it to.
 
 | Figure, tt | Clean | With the fault |
 |---|---|---|
-| nonlinearity, whole circuit (%) | 1.160 | 4.321 |
-| nonlinearity, model (%) | 1.152 | 4.354 |
+| nonlinearity, model (%) | 1.158 | 4.354 |
+| nonlinearity, whole circuit (%) | 1.166 | 4.322 |
 | nonlinearity with the cut-off term taken out, model (%) | 0.31 | 3.20 |
 | HD2, model (%) | 0.03 | 0.45 |
 | THD, model (%) | 0.44 | 0.63 |
 
-The model figures come from the model bench on a patched copy of the project (`signoff sim signoff/zarwatt.toml model --corner tt`). On the same copy, `signoff sim signoff/zarwatt.toml linearity --corner tt,ss_cold,ff_hot` gives 4.32 %, 3.47 % and 4.84 % against the limit of 2.5 %, so the row is missed at every corner. In the whole sign-off run of CI (`make test`, eight cores) the faults check passed with all three planted circuit and logic faults caught, this one by the nonlinearity row at every corner. A narrower `signoff run signoff/zarwatt.toml --only faults` on two processes first reruns every row on a clean copy and did not finish within signoff's 60-minute time-out there.
+Both columns come from the CI run of `make test` on a clean clone: the clean one from the model bench at tt, the faulty one from signoff's faults check, which runs the model bench on a patched copy and judges model_nonlinearity alone.
 
 ## What the model leaves out
 
