@@ -2,6 +2,8 @@
 .include ../spice/zw_analog.spice
 .include sources.sp
 .param code=32 calv=0 halfv=0 clkon=0 avgv=0 holdv=1 dv=0 chopv=0
+* hold falls at release when released = 1; d's driver lifts to 1e12 for a bench's own flip-flop
+.param released=0 release=1u dres=500
 
 * trim code and controls from VDDL logic drivers, 500 Ohm
 vt0 t0d 0 {vddl*(floor(code/1)-2*floor(code/2))}
@@ -21,12 +23,12 @@ rt5 t5d trim5 500
 rcal cald cal 500
 rhalf halfd half 500
 vavg avgd 0 {vddl*avgv}
-vhold holdd 0 {vddl*holdv}
+vhold holdd 0 pulse({vddl*holdv} {vddl*holdv*(1-released)} {release} 5n 5n 1 2)
 vdin dd 0 {vddl*dv}
 vchop chopd 0 {vddl*chopv}
 ravg avgd avg 500
 rhold holdd hold 500
-rd dd d 500
+rd dd d {dres}
 rchop chopd chop 500
 
 * comparator clock: rising 0.5 us into each 1 us cycle, 5 ns edges

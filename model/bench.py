@@ -1,6 +1,6 @@
 """Model bench: block simulations at the corner, the fitted model, and the model against the whole circuit.
 
-Usage: bench.py [model|calibration]
+Usage: bench.py [model|calibration|average|average_record]
 """
 
 import json
@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import averaging  # noqa: E402
 import decks  # noqa: E402
 import fit  # noqa: E402
 from calibration import RESET_CODE, calibrate  # noqa: E402
@@ -111,13 +112,19 @@ def search_blocks(folder, header, netlist):
     return dac, weight_sigmas, zero_sigma, superposition, comparator
 
 
-def run_model(folder, header, netlist, corner):
-    header, netlist = str(header), str(netlist)
-
+def multiplier_blocks(folder, header, netlist):
+    """Core loops and input stage: their fits and the input fit's residual."""
     simulate(folder, "core", decks.core(header, netlist, LOOPS))
     core, voltages = fit.core(folder)
     simulate(folder, "input", decks.input_stage(header, netlist, voltages))
     stage, input_residual = fit.input_stage(folder)
+    return core, stage, input_residual
+
+
+def run_model(folder, header, netlist, corner):
+    header, netlist = str(header), str(netlist)
+
+    core, stage, input_residual = multiplier_blocks(folder, header, netlist)
     simulate(folder, "chain", decks.chain(header, netlist, sensitivities=False))
     density, noise_simulated, noise_error = fit.noise(folder)
     dac, weight_sigmas, zero_sigma, superposition, comparator = search_blocks(folder, header, netlist)
@@ -217,7 +224,147 @@ def run_calibration(folder, header, netlist, corner):
     }
 
 
-MODES = {"model": run_model, "calibration": run_calibration}
+# Averaging mode: overload burst, real-power grid and the transistor record
+OVERLOAD_BURST = 20e-6
+OVERLOAD_CYCLES = 100
+OVERLOAD_WIN = 2
+REAL_POWER_FREQUENCIES = (1e3, 10e3, 100e3)
+REAL_POWER_PHASES = (0.0, 30.0, 60.0, 90.0)
+IB = 10e-6
+FS = 10e-6
+RECORD_IX = 8e-6
+RECORD_IY = 5e-6
+RECORD_RELEASE = 50e-9
+RECORD_CYCLES = 16     # the charge balance is exact over any whole record; 12 to 24 cycles agree within 1 nA at tt
+RECORD_SPARE = 11       # the longest run of one d value within full scale is about 11 cycles
+RECORD_FIRST = 3        # cycles 0 to 2 settle from the hold's release
+INPUT_TOLERANCE = 0.01
+
+
+def average_blocks(folder, header, netlist):
+    """Reference states, integrator and threshold at the corner, and the loop built from them."""
+    simulate(folder, "reference", decks.average_reference(header, netlist))
+    table = measure.load(folder / "reference.txt", ("chop", "d", "current"))
+    states = {(int(c), int(d)): value for c, d, value in zip(table["chop"], table["d"], table["current"])}
+    if sorted(states) != [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        raise BenchError(f"reference.txt: states {sorted(states)}, expected the four of chop and d")
+    # into sum with d low, out of it with d high
+    reference = averaging.Reference(up=(states[0, 0], states[1, 0]), down=(-states[0, 1], -states[1, 1]))
+    if min(reference.up + reference.down) <= 0:
+        raise BenchError(f"reference.txt: a state does not carry its current the right way: {states}")
+
+    simulate(folder, "integrator", decks.average_integrator(header, netlist))
+    values = measure.load_values(folder / "integrator_values.txt", ("vmid_v", "leak", "cint"))
+    clamp = measure.load(folder / "integrator_clamp.txt", ("vint",))["vint"]
+    integrator = averaging.Integrator(cint=values["cint"], leak=max(values["leak"], 0.0),
+                                      low=float(clamp.min()), high=float(clamp.max()))
+
+    simulate(folder, "threshold", decks.average_threshold(header, netlist))
+    threshold = measure.load_values(folder / "threshold_values.txt", ("threshold",))["threshold"]
+    if abs(threshold) >= 0.99 * decks.THRESHOLD_RANGE:
+        raise BenchError(f"averaging threshold {threshold * 1e3:.2f} mV at the end of the bisected range")
+    loop = averaging.Loop(integrator, reference, threshold)
+    return loop, values["leak"]
+
+
+def record_average(record, reference, cint, ix, iy):
+    """Mean current into sum over a record from cycle RECORD_FIRST, by charge balance at chop low.
+
+    record: time, ix, iy, ibias, d, vint (from VMID), vdda. The record ends on the d value that it
+    starts with, RECORD_CYCLES to RECORD_CYCLES + RECORD_SPARE cycles later (measure.charge_balance).
+    Returns the mean, VDDA, the count of d high and the cycles.
+    """
+    time = measure.increasing(record["time"], "time")
+    first = (RECORD_FIRST + measure.AVERAGE_PHASE) * averaging.PERIOD
+    longest = first + (RECORD_CYCLES + RECORD_SPARE) * averaging.PERIOD
+    if time[0] > 0 or time[-1] < longest:
+        raise BenchError(f"record spans {time[0]:.3g} to {time[-1]:.3g} s, not {first:.3g} to {longest:.3g} s")
+    for name, wanted in (("ix", ix), ("iy", iy), ("ibias", IB)):
+        read = float(np.interp(first, time, record[name]))
+        if abs(read - wanted) > INPUT_TOLERANCE * abs(wanted):
+            raise BenchError(f"record: {name} reads {read * 1e6:.4f} uA, not {wanted * 1e6:.4f} uA")
+    rail = float(np.interp(first, time, record["vdda"]))
+    try:
+        mean, cycles, count = measure.charge_balance(time, record["d"], record["vint"], RECORD_FIRST, RECORD_CYCLES,
+                                                     RECORD_FIRST + RECORD_CYCLES + RECORD_SPARE,
+                                                     reference.up[0], reference.down[0], cint)
+    except measure.MeasureError as error:
+        raise BenchError(f"record: {error}") from None
+    return mean, rail, count, cycles
+
+
+def run_average(folder, header, netlist, corner):
+    header, netlist = str(header), str(netlist)
+    loop, leak = average_blocks(folder, header, netlist)
+    reference, integrator = loop.reference, loop.integrator
+
+    core, stage, _ = multiplier_blocks(folder, header, netlist)
+    simulate(folder, "trim", decks.trim(header, netlist))
+    dac = fit.trim_dac(folder, folder / "trim.sp", [Path(netlist)])[0]
+    model = Multiplier(stage, core, dac)
+    code = model.trim_code()
+
+    over, next_current = averaging.overload(loop, OVERLOAD_BURST, OVERLOAD_CYCLES, OVERLOAD_WIN)
+    errors, averager_errors = [], []
+    for frequency in REAL_POWER_FREQUENCIES:
+        for phase in REAL_POWER_PHASES:
+            read, ideal, product = averaging.real_power(model, code, frequency, phase, loop)
+            errors.append(read - ideal)
+            averager_errors.append(read - product)
+
+    iref = (sum(reference.up) + sum(reference.down)) / 4
+    figures = {
+        "iref_ratio": iref / IB,
+        "iref_gain_pct": (iref / (1.25 * IB) - 1) * 100,
+        "up_down_pct": worst((reference.up[c] - reference.down[c]) / iref * 100 for c in (0, 1)),
+        "cint_pf": integrator.cint * 1e12,
+        "leak_ns": leak * 1e9,
+        "clamp_low_v": integrator.low,
+        "clamp_high_v": integrator.high,
+        "threshold_mv": loop.threshold * 1e3,
+        "overload_over": int(over),
+        "overload_next_na": abs(next_current) * 1e9,
+        "real_power_worst_na": abs(worst(errors)) * 1e9,
+        "real_power_averager_na": abs(worst(averager_errors)) * 1e9,
+        "trim_code_model": code,
+    }
+    return figures
+
+
+def run_average_record(folder, header, netlist, corner):
+    """The whole circuit in averaging mode at one point against the model at the same trim code."""
+    header, netlist = str(header), str(netlist)
+    loop, _ = average_blocks(folder, header, netlist)
+    reference, integrator = loop.reference, loop.integrator
+    core, stage, _ = multiplier_blocks(folder, header, netlist)
+    simulate(folder, "trim", decks.trim(header, netlist))
+    model = Multiplier(stage, core, fit.trim_dac(folder, folder / "trim.sp", [Path(netlist)])[0])
+
+    stop = (RECORD_FIRST + RECORD_CYCLES + RECORD_SPARE + measure.AVERAGE_PHASE) * averaging.PERIOD + 0.2e-6
+    log = simulate(folder, "record", decks.average_record(header, netlist, ROOT, RECORD_IX, RECORD_IY,
+                                                           RECORD_RELEASE, stop))
+    codes = TRIM_CODE.findall(log)
+    if len(codes) != 1:
+        raise BenchError(f"record.sp: {len(codes)} trim_code lines, expected one")
+    record = measure.load(folder / "record.txt", ("time", "ix", "iy", "ibias", "d", "vint", "vdda"))
+    transistor, rail, count, cycles = record_average(record, reference, integrator.cint, RECORD_IX, RECORD_IY)
+
+    modelled_input = float(model.output(RECORD_IX, RECORD_IY, int(codes[0])))
+    _, trace = loop.run(np.full(2 * (RECORD_FIRST + cycles), modelled_input), win=0)
+    modelled = averaging.charge_balance(trace[RECORD_FIRST:], integrator, trace[RECORD_FIRST - 1][1], reference)
+    return {
+        "trim_code": int(codes[0]),
+        "vdda_v": rail,
+        "d_count": count,
+        "cycles": cycles,
+        "transistor_na": transistor * 1e9,
+        "model_na": modelled * 1e9,
+        "agreement_pct": abs(modelled - transistor) / FS * 100,
+    }
+
+
+MODES = {"model": run_model, "calibration": run_calibration, "average": run_average,
+         "average_record": run_average_record}
 
 
 def main(argv):

@@ -262,6 +262,17 @@ wrdata whole/linearity.txt ix iy iout
 COMPARATOR_RANGE = 300e-9
 COMPARATOR_STEPS = 11
 
+# Integrator: leakage and Cint read at 10 Hz, where the amplifier's finite bandwidth adds under
+# 0.1 pS (its share grows with the square of frequency: 14 nS at 10 kHz, tt); the clamp sweep asks
+# +-10 V of rf's 10 MOhm, far past the amplifier's range
+INTEGRATOR_LOW_F = 10
+INTEGRATOR_HIGH_F = 1e3
+CLAMP_REACH = 1e-6
+CLAMP_STEP = 0.05e-6
+# Averaging threshold bisected over +-30 mV to 15 uV
+THRESHOLD_RANGE = 30e-3
+THRESHOLD_STEPS = 12
+
 
 def fill(text, **fields):
     for name, value in fields.items():
@@ -307,3 +318,187 @@ def comparator(header, netlist):
 
 def whole(header, netlist, root):
     return fill(WHOLE, top=top(header, netlist), root=root)
+
+# Averaging blocks, controls at VDDA level as the level shifters give them
+AVERAGE_REFERENCE = """* zarwatt model: Iref into sum in each state (chop, d), sum held at VMID
+@top@@bias@vsum sum 0 {vdd/2}
+ven en 0 {vdd}
+venb enb 0 0
+vd d 0 0
+vdb db 0 {vdd}
+vch chop 0 0
+vchb chopb 0 {vdd}
+xr vdda 0 vbn vcn vbp vcp sum en enb d db chop chopb zw_avgref
+.control
+op
+let rail = v(vdda)
+set rail = "$&rail"
+echo "chop d current" > reference.txt
+@states@.endc
+.end
+"""
+
+REFERENCE_STATE = """alter vch dc = @chop@
+alter vchb dc = @chopb@
+alter vd dc = @d@
+alter vdb dc = @db@
+op
+let current = i(vsum)
+echo "@chopbit@ @dbit@ $&current" >> reference.txt
+"""
+
+# Integrator as in averaging mode: core at zero input through the averaging gate, reference off.
+# rf closes the loop at DC only (1e15 Ohm in ac), so the ac current into sum sees Cint and the
+# leakage alone: Y = -1/v(vint) = leak + j w C.
+AVERAGE_INTEGRATOR = """* zarwatt model: integrator on the sum node, Cint and leakage by ac, clamps by a DC sweep
+.param rfb=100k
+@top@@bias@vmidr vmid 0 {vdd/2}
+vavg avg 0 {vdd}
+vavgb avgb 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
+xi vdda 0 vbn vcn vbp vcp vmid sum vint avg avgb hold holdb zw_avgint
+xr vdda 0 vbn vcn vbp vcp sum 0 vdda 0 vdda 0 vdda zw_avgref
+xin vdda 0 vbn vcn vbp vcp ix iy i1a i1b i2a i2b zw_input
+iix 0 ix 0
+iiy 0 iy 0
+xc vdda 0 vbn vcn vbp vcp i1a i1b i2a i2b ocore zw_core
+xs vdda 0 ocore iout sense sum vmid 0 vdda avg avgb zw_steer
+rout iout vmid 2k
+cwo ocore 0 80f
+isum 0 sum dc 0 ac 1
+rf sum rfa {rfb} ac=1e15
+vrf rfa vint 0
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vmid_v = v(vmid)
+echo "vmid_v = $&vmid_v" > integrator_values.txt
+ac dec 1 @low_f@ @high_f@
+let y = -1/v(vint)
+let leak = real(y[0])
+let cint = imag(y[0])/(2*pi*@low_f@)
+echo "leak = $&leak" >> integrator_values.txt
+echo "cint = $&cint" >> integrator_values.txt
+* clamps: rf large enough that the amplifier, not rf, limits vint
+alterparam rfb=1e7
+reset
+unset ngbehavior
+circbyline hs_off
+circbyline .end
+set ngbehavior=hsa
+remcirc
+option reltol=1e-5
+dc isum -@clamp_reach@ @clamp_reach@ @clamp_step@
+let vint = v(vint) - v(vmid)
+wrdata integrator_clamp.txt vint
+.endc
+.end
+"""
+
+# Comparator in averaging mode: vint through the selector into the preamp at its averaging tail
+AVERAGE_THRESHOLD = """* zarwatt model: comparator threshold in averaging mode, referred to vint - VMID
+.param dvint=0
+@top@@bias@vddl vddl 0 {vddl}
+emid mid0 0 vdda 0 0.5
+rmid mid0 vmid 200
+cmid vmid 0 10p
+vvint vint vmid {dvint}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vavg avg 0 {vdd}
+vavgb avgb 0 0
+rsense sense vmid 50k
+xp vdda vddl 0 vbn vcn cal calb avg avgb sense vint vmid outp outm zw_preamp
+xl vddl 0 cmp_clk outp outm comp zw_latch
+vclk clkd 0 pulse(0 {vddl} 500n 5n 5n 490n 1u)
+rclk clkd cmp_clk 500
+ccomp comp 0 5f
+.ic v(xl.q)=0
+.option trtol=1 reltol=1e-4
+.control
+set lo = @low@
+set hi = @high@
+repeat @steps@
+  let middle = ($lo + $hi)/2
+  set middle = "$&middle"
+  alterparam dvint = $middle
+  reset
+  tran 2n 0.95u
+  let decision = v(comp)[length(v(comp))-1]
+  let half_rail = v(vddl)[0]/2
+  if decision > half_rail
+    set hi = $middle
+  else
+    set lo = $middle
+  end
+end
+let threshold = ($lo + $hi)/2
+echo "threshold = $&threshold" > threshold_values.txt
+.endc
+.end
+"""
+
+# The whole circuit in averaging mode, trimmed at zero input as the DC benches are; d = not comp,
+# taken by a flip-flop at each rising clock edge (whole microseconds) as zw_avg takes it, chop low.
+AVERAGE_RECORD = """* zarwatt model: the whole circuit in averaging mode over a charge-balance record
+@top@.include @root@/benches/fixture.sp
+.include @root@/benches/trim.sp
+vffclk ffclka 0 pulse(0 {vddl} 1u 1n 1n 499n 1u)
+aread [comp ffclka] [compd ffclk] zw_record_read
+.model zw_record_read adc_bridge in_low={vddl/2} in_high={vddl/2}
+aflop compd ffclk null null dq dqb zw_record_flop
+* starts with q high, so d starts low as on entry
+.model zw_record_flop d_dff ic=1
+adrive [dqb] [da] zw_record_drive
+.model zw_record_drive dac_bridge out_low=0 out_high={vddl}
+rdrive da d 500
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam ix = @ix@
+alterparam iy = @iy@
+alterparam avgv = 1
+alterparam clkon = 1
+alterparam holdv = 1
+alterparam released = 1
+alterparam release = @release@
+alterparam dres = 1e12
+reset
+tran 10n @stop@ 0 10n
+let ix = i(vmx)
+let iy = i(vmy)
+let ibias = i(vmb)
+let d = v(d)
+let vint = v(xdut.vint) - v(vmid)
+let vdda = v(vdda)
+linearize ix iy ibias d vint vdda
+wrdata record.txt ix iy ibias d vint vdda
+.endc
+.end
+"""
+
+
+def average_reference(header, netlist):
+    states = []
+    for chop in (0, 1):
+        for d in (0, 1):
+            states.append(fill(REFERENCE_STATE, chop="$rail" if chop else 0, chopb=0 if chop else "$rail",
+                               d="$rail" if d else 0, db=0 if d else "$rail", chopbit=chop, dbit=d))
+    return fill(AVERAGE_REFERENCE, top=top(header, netlist), bias=BIAS, states="".join(states))
+
+
+def average_integrator(header, netlist):
+    return fill(AVERAGE_INTEGRATOR, top=top(header, netlist), bias=BIAS, low_f=f"{INTEGRATOR_LOW_F:g}",
+                high_f=f"{INTEGRATOR_HIGH_F:g}", clamp_reach=f"{CLAMP_REACH:g}", clamp_step=f"{CLAMP_STEP:g}")
+
+
+def average_threshold(header, netlist):
+    return fill(AVERAGE_THRESHOLD, top=top(header, netlist), bias=BIAS, low=f"{-THRESHOLD_RANGE:g}",
+                high=f"{THRESHOLD_RANGE:g}", steps=THRESHOLD_STEPS)
+
+
+def average_record(header, netlist, root, ix, iy, release, stop):
+    return fill(AVERAGE_RECORD, top=top(header, netlist), root=root, ix=f"{ix:g}", iy=f"{iy:g}",
+                release=f"{release:g}", stop=f"{stop:g}")
