@@ -46,6 +46,8 @@ The block-level sweeps of the model bench (each loop alone, the input stage alon
 
 The headroom bench's sweeps of VDDA take the same lines. Each `dc` command still starts its first point from junction values, about 7 s at tt, so the bench takes v_corner from the source instead of an operating point and runs Ix as the outer sweep of two commands, one for each sign of Iy, in place of four. At tt that took the figures unchanged (535 mV, 0.9688 %/V, 2.46 V) from 71.5 to 51.7 s.
 
+The committed bench without the lines did not finish within signoff's 30-minute limit at tt (335 of its 1364 points in 22 minutes of CPU, each through gmin stepping). For the check, a copy without the lines swept 50 mV steps instead of 5 mV, 140 points in 629 s of CPU (`signoff sim signoff/zarwatt.toml headroom --corner tt` on the copy, whose post script then refuses the coarse steps). At each of its points the four outputs agree with those of the CI run of the committed bench within 0.0084 nA from 3.7 down to 2.0 V, against the row's band of 100 nA; the 5 mV points between them were not compared, and the margin (535 mV) could move only if an output sat within about 0.01 nA of the band's edge at a step. The other corners were not rerun without the lines.
+
 | Bench | Corner | CPU, s |
 |---|---|---|
 | headroom | tt | 51.7 |
