@@ -108,6 +108,36 @@ No draw of the 30,000 lies beyond the trim range or ends over 150 nA. At 277 nA 
 
 ![Offset before and after calibration](model_calibration.png)
 
+## Averaging mode
+
+model/averaging.py runs the charge-balancing loop half a cycle at a time, as the plan's section Averaging mode describes it. The integrator inverts: vint moves by -(Iin + Iref(d, chop)) t / Cint, less leak x vint, and stops at its clamps. The comparator decides at the half cycle (comp high when vint is above its threshold), d takes the inverse of comp at the next cycle, Iref is up[chop] into the sum node with d low and down[chop] out of it with d high, and chop is high through the second half of each window. The window logic is zw_avg's: AVG = (2 count - N) 16384 / N, OVER when d holds one value for more than 32 cycles or the count ends at 0 or N, and one cycle with Cint shorted after a window with OVER.
+
+The bench `model_average` (`python3 model/bench.py average`, every corner) fits the loop's parameters from three block decks and then runs the windows:
+
+| Deck | Circuit | Analysis | Parameters |
+|---|---|---|---|
+| reference | bias, zw_avgref with sum held at VDDA/2 | op in each state of chop and d | up and down for each chop state |
+| integrator | bias, zw_avgint in averaging mode, the core at zero input through the averaging gate, reference off, 100 kOhm across Cint at DC only | `.ac` at 10 Hz, then a DC sweep of a current into sum with 10 MOhm across Cint | Cint and leakage from Y = -1/v(vint), the clamps of vint |
+| threshold | bias, preamp in averaging mode on vint, latch | 12 transients, bisection on vint | threshold |
+
+The bench `model_average_record` (`python3 model/bench.py average_record`, tt) runs the whole circuit in averaging mode at Ix = 8 uA, Iy = 5 uA, with the trim code of the DC benches and d from a flip-flop on comp, and compares its charge-balance average with the model's at the same inputs and code (the failure note Charge-balance record read at the wrong ends).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Iref against IB, mean of the four states | 1.2516 | 1.2530 | 1.2508 |
+| up less down, worst chop state (% of Iref) | 0.13 | 0.02 | 0.25 |
+| Cint (pF) | 56.32 | 63.08 | 49.90 |
+| leakage (pS) | 0.39 | 0.39 | 0.55 |
+| clamps of vint from VMID (V) | +-1.65 | +-1.50 | +-1.80 |
+| threshold, vint from VMID (mV) | -0.12 | -0.08 | -0.24 |
+| avg_overload_flag: OVER in the window of the burst | 1 | 1 | 1 |
+| avg_overload: AVG of the next window, WIN 2 (nA) | 6.1 | 0.0 | 18.3 |
+| real power, worst of 1, 10, 100 kHz and 0 to 90 deg against 5 cos(phase) uA (nA) | 88 | 211 | 190 |
+| the same against the window's mean of the model's own product (nA) | 19 | 30 | 30 |
+| avg_model_agreement: record against the model, tt (% of 10 uA) | 0.082 | | |
+
+Each column is one run of `signoff sim signoff/zarwatt.toml model_average --corner CORNER`, the last line one run of `model_average_record --corner tt` (transistors 3987.2 nA over 16 cycles, model 3995.4 nA; 3 min 49 s of CPU). The real-power figures against 5 cos(phase) uA hold the window's part-periods: 1024 cycles hold 1.024 periods of 1 kHz, so a window reads the product's ripple at 2 kHz as well; against the model's own mean over the window, the averager's error is under 30 nA. The clamps are the rails: the class-AB output reaches them with the 10 MOhm load. The overload row takes its clamp from that DC sweep; the plan names a block transient of a 10-cycle burst for the clamp and the recovery, which is not yet in the model (signoff/pending).
+
 ## Planted fault
 
 fault_circuit_model (tests/faults/input_copy_width.patch) draws the mirror device of the IY copy into i1a 37 um wide instead of 36 um. That copy then carries 2.8 % more of Idc + Iy, a gain error of 2.8 % on Iy and a DC error of about 0.4 uA into loop 1a. The model, built from the faulty copy's own block simulations, sees the gain error as HD2 and the DC error as a feedthrough linear in Ix and Iy, and its nonlinearity crosses the specification's limit of 2.5 %, which the project's row model_nonlinearity holds it to.
