@@ -1,97 +1,93 @@
-* avgstability: loop gain of zw_avgint by double injection at its output, zero and +-22.5 uA
+* avgstability: loop gain of zw_avgint in its place, at zero input and at full scale with the reference adding
+.include sources.sp
+.param dref=0 refon=0 voff=0 gac=0 vac=1 iac=0
 
-.param iin=0 voff=0 gac=0 vac=1 iac=0
-
-* loads of the sum node and vint
-* core output: bench current behind 20 MOhm and 0.5 pF, through the avg gate of zw_steer
-* (50 um N, 100 um P at L 0.5); the reference's cascoded output; vint through the input
-* selector to the preamp and the latch, latch in precharge
-.subckt avgload vdda vddl vbn vcn vmid en enb sum vint
-iin 0 ocore dc {iin}
-rcore ocore vmid 20meg
-ccore ocore vmid 0.5p
-xgn ocore vdda sum 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgp ocore 0 sum vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-cwo ocore 0 30f
-cref sum 0 0.2p
-cwsum sum 0 0.1p
-xsn vint vdda pin 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsp vint 0 pin vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwvint vint 0 0.1p
-* the preamp in averaging mode, its own selector on vint
-xp vdda vddl 0 vbn vcn 0 vdda en enb vmid pin vmid outp outm zw_preamp
-xl vddl 0 0 outp outm comp zw_latch
-ccomp comp 0 20f
-.ends
-
-* supplies
-vdda vdda 0 {vdd}
-vddl vddl 0 {vddl}
-
-* IBIAS from a high-impedance source
-ibias vdda ibs 10u
-rbias vdda ibs 10g
-vmb ibs vbn 0
-xb vdda 0 vbn vcn vbp vcp zw_bias
-
-* VMID from an outside buffer, 200 Ohm
-emid mid0 0 vdda 0 0.5
-rmid mid0 vmid 200
-cmid vmid 0 10p
-
-* enables and hold at VDDA levels through 1 kOhm: on, hold off
-ven enr 0 {vdd}
-venb enbr 0 0
+* controls at VDDA level through 1 kOhm: averaging on, calibration off, Cint free, chop low,
+* trim code 32; dref sets d, and refon turns the reference on (off for zero current through Cint)
+vavg avgr 0 {vtop}
+vavgb avgbr 0 0
+vcal calr 0 0
+vcalb calbr 0 {vtop}
 vhold holdr 0 0
-vholdb holdbr 0 {vdd}
-ren enr en 1k
-renb enbr enb 1k
+vholdb holdbr 0 {vtop}
+vd dr 0 {dref*vtop}
+vdb dbr 0 {(1 - dref)*vtop}
+vref refr 0 {refon*vtop}
+vrefb refbr 0 {(1 - refon)*vtop}
+rref refr refen 1k
+rrefb refbr refenb 1k
+vchop chopr 0 0
+vchopb chopbr 0 {vtop}
+vlow lowr 0 0
+vhigh highr 0 {vtop}
+ravg avgr avg 1k
+ravgb avgbr avgb 1k
+rcal calr cal 1k
+rcalb calbr calb 1k
 rhold holdr hold 1k
 rholdb holdbr holdb 1k
+rd dr d 1k
+rdb dbr db 1k
+rchop chopr chop 1k
+rchopb chopbr chopb 1k
+rlow lowr low 1k
+rhigh highr high 1k
 
-* the whole cell, for the DC gain: a 1 GH path around Cint sets vint - sum = voff and
-* carries the test signal
-xint vdda 0 vbn vcn vbp vcp vmid sum1 vint1 en enb hold holdb zw_avgint
-lbig1 vint1 lx1 1g
-vbig1 lx1 sum1 dc {voff} ac {gac}
-xload1 vdda vddl vbn vcn vmid en enb sum1 vint1 avgload
+* the sum node's neighbours as zw_analog wires them: core, trim DAC and steering on ocore,
+* the reference into sum, the preamp and latch on vint
+xbias vdda 0 ibias vcn vbp vcp zw_bias
+xinput vdda 0 ibias vcn vbp vcp ix iy i1a i1b i2a i2b zw_input
+xcore vdda 0 ibias vcn vbp vcp i1a i1b i2a i2b ocore zw_core
+xdac vdda 0 ibias vcn vbp vcp low high low high low high low high low high high low low high ocore zw_trimdac
+xsteer vdda 0 ocore iout sense sum vmid cal calb avg avgb zw_steer
+xref vdda 0 ibias vcn vbp vcp sum refen refenb d db chop chopb zw_avgref
+xpre vdda vddl 0 ibias vcn cal calb avg avgb sense vint vmid outp outm zw_preamp
+xlatch vddl 0 0 outp outm comp zw_latch
+ccomp comp 0 5f
+cwo ocore 0 80f
+cws sense 0 60f
 
-* the same cell in its two halves, the probe between the amplifier and vint
-* vz and iz: voltage and current injection (Middlebrook), one at a time
-* The 1 GH path resonates with Cint near 0.7 Hz, far below the sweep.
-xamp vdda 0 vbn vcn vbp vcp vmid sum out en enb hold holdb zw_avgint_amp
+* zw_avgint in its two halves, the probe between the amplifier and vint
+* vz and iz: voltage and current injection (Middlebrook), one at a time. The 1 GH path
+* around Cint sets vint - sum = voff at DC and carries the DC gain's test signal; it
+* resonates with Cint near 0.7 Hz, far below the sweep.
+xamp vdda 0 ibias vcn vbp vcp vmid sum out avg avgb hold holdb zw_avgint_amp
 vz vint out dc 0 ac {vac}
 iz 0 vint dc 0 ac {iac}
 xcap sum vint 0 zw_avgint_cap
 lbig vint lx 1g
-vbig lx sum 0
-xload vdda vddl vbn vcn vmid en enb sum vint avgload
+vbig lx sum dc {voff} ac {gac}
+
+* the whole cell, off and on nodes of its own: signoff supplies a cell's file only for a
+* cell that the deck instantiates, and zw_avgint's file holds the two halves
+xwhole vdda 0 ibias vcn vbp vcp vmid wsum wvint low high high low zw_avgint
 
 .control
 set num_threads=1
-save all
+set wr_singlescale
+set wr_vecnames
 
-* operating point, zero input
+* zero input, reference off: no current through Cint
 op
-* the two halves must sit where the whole cell sits
-let dsplit = abs(v(vint) - v(vint1)) + abs(v(sum) - v(sum1))
-set dsplit = $&dsplit
-if $dsplit > 1e-3
-  echo "error: the split cell sits $dsplit V away from the whole cell"
-  quit 1
-end
-let offset_mv = 1000*(v(sum1) - v(vmid))
+let offset_mv = 1000*(v(sum) - v(vmid))
 echo "offset_mv = $&offset_mv"
-* DC gain of the whole cell at 10 mHz, far below its first pole: vint at VMID and 0.7 V
-* either side; the least is printed. An operating point cannot resolve the microvolts
-* at the sum node within its tolerances.
+let vdda = v(vdda)
+print vdda > avgstability_values.txt
+let ix_0 = i(vmx)
+let iy_0 = i(vmy)
+let icint_0 = i(vbig)
+print ix_0 iy_0 icint_0 >> avgstability_values.txt
+
+* DC gain at 10 mHz, far below the first pole: vint at VMID and 0.7 V either side, the
+* least printed. An operating point cannot resolve the microvolts at the sum node.
 alterparam gac = 1
+alterparam vac = 0
 set gleast = 1e9
 foreach vo 0 -0.7 0.7
   alterparam voff = $vo
   reset
   ac lin 1 10m 10m
-  let g = abs((v(vint1) - v(vmid))/(v(sum1) - v(vmid)))
+  let g = abs(v(vint)/v(sum))
   echo "DC gain at vint - sum = $vo V: $&g"
   if g < $gleast
     set gleast = $&g
@@ -99,17 +95,55 @@ foreach vo 0 -0.7 0.7
 end
 let dc_gain_db = db($gleast)
 echo "dc_gain_db = $&dc_gain_db"
+alterparam voff = 0
+alterparam gac = 0
 
-* output range: gain with vint at VMID +-0.8 V while 22.5 uA flows through Cint either way
+* full scale, Ix = 10 uA and Iy = +-10 uA, d set so that the reference adds to the core's
+* output: 22.5 uA through Cint one way, then the other
+set dsel1 = 0
+set dsel2 = 0
+foreach n 1 2
+  alterparam ix = 10u
+  if $n = 1
+    alterparam iy = 10u
+  else
+    alterparam iy = -10u
+  end
+  alterparam dref = 0
+  alterparam refon = 1
+  reset
+  op
+  let icint = i(vbig)
+  if abs(icint) < 16e-6
+    alterparam dref = 1
+    set dsel$n = 1
+    reset
+    op
+  end
+  let ix_$n = i(vmx)
+  let iy_$n = i(vmy)
+  let icint_$n = i(vbig)
+  print ix_$n iy_$n icint_$n >> avgstability_values.txt
+end
+
+* range: gain with vint at VMID +-0.8 V while 22.5 uA flows through Cint either way
+alterparam gac = 1
 set gleast = 1e9
-foreach vo -0.8 0.8
-  foreach ii 22.5u -22.5u
+foreach n 1 2
+  alterparam ix = 10u
+  if $n = 1
+    alterparam iy = 10u
+    alterparam dref = $dsel1
+  else
+    alterparam iy = -10u
+    alterparam dref = $dsel2
+  end
+  foreach vo -0.8 0.8
     alterparam voff = $vo
-    alterparam iin = $ii
     reset
     ac lin 1 10m 10m
-    let g = abs((v(vint1) - v(vmid))/(v(sum1) - v(vmid)))
-    echo "gain at vint - sum = $vo V, $ii A: $&g"
+    let g = abs(v(vint)/v(sum))
+    echo "gain at vint - sum = $vo V, full scale $n: $&g"
     if g < $gleast
       set gleast = $&g
     end
@@ -117,14 +151,28 @@ foreach vo -0.8 0.8
 end
 let range_gain_db = db($gleast)
 echo "range_gain_db = $&range_gain_db"
-alterparam gac = 0
-alterparam iin = 0
 alterparam voff = 0
+alterparam gac = 0
 
-* loop gain at zero and at 22.5 uA each way through Cint
-set pmworst = 360
-foreach ii 0 22.5u -22.5u
-  alterparam iin = $ii
+* return ratio at zero input and at both full-scale cases
+foreach n 0 1 2
+  if $n = 0
+    alterparam ix = 0
+    alterparam iy = 0
+    alterparam dref = 0
+    alterparam refon = 0
+  end
+  if $n = 1
+    alterparam ix = 10u
+    alterparam iy = 10u
+    alterparam dref = $dsel1
+    alterparam refon = 1
+  end
+  if $n = 2
+    alterparam ix = 10u
+    alterparam iy = -10u
+    alterparam dref = $dsel2
+  end
   alterparam vac = 1
   alterparam iac = 0
   reset
@@ -138,24 +186,9 @@ foreach ii 0 22.5u -22.5u
   let ti = i(vz)/(1 - i(vz))
   let tv = {$vplot}.tv
   let tloop = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
-  let tph = tph - 360*floor((tph[0] + 180)/360)
-  meas ac fu when tdb=0 fall=1
-  meas ac phu find tph at=fu
-  let pm = 180 + phu
-  let fu_mhz = fu/1e6
-  let low_db = tdb[0]
-  wrdata loop_$ii tdb tph
-  echo "loop at $ii A: $&low_db dB at 100 Hz, unity $&fu_mhz MHz, margin $&pm deg"
-  if $ii = 0
-    set fzero = $&fu_mhz
-  end
-  if pm < $pmworst
-    set pmworst = $&pm
-  end
+  let tre = real(tloop)
+  let tim = imag(tloop)
+  wrdata loop_{$n}.txt tre tim
 end
-echo "unity_gain_mhz = $fzero"
-echo "phase_margin_deg = $pmworst"
 .endc
 .end

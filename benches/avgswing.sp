@@ -15,7 +15,7 @@
 *   19.5-22   Iout = -10 uA: d high for 1.5 cycles (22.5 uA out), then d low for a cycle
 *   22-23     hold high
 *   23-60     the loop closed through the preamp and latch: zero input, then a burst of
-*             Iout = 25 uA for 10 cycles from 30 us, then zero input again
+*             Iout = 20 uA (twice full scale) for 10 cycles from 30 us, then zero input again
 * Iout and the pattern reference are bench currents into kit mirrors, so they keep a real
 * compliance at the sum node and real edges.
 
@@ -51,7 +51,7 @@ xdut avdda 0 vbn vcn vbp vcp vmid sum vint en enb hold holdb zw_avgint
 * iout in amperes as a PWL voltage, 1 V per uA
 vio iout 0 pwl(0 0 8.5u 0 8.51u -6 14u -6 14.01u 0
 + 15.5u 0 15.51u 10 18u 10 18.01u 0 19.5u 0 19.51u -10 22u -10 22.01u 0
-+ 30u 0 30.01u 25 40u 25 40.01u 0)
++ 30u 0 30.01u 20 40u 20 40.01u 0)
 bcp cpd 0 i = 1e-6*(15 + v(iout)/2)
 xcpd cpd cpd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcpo ocore cpd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -60,8 +60,10 @@ xcnd cnd cnd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 p
 xcno ocore cnd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 rcore ocore vmid 20meg
 ccore ocore vmid 0.5p
-xgn ocore vdda sum 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xgp ocore 0 sum vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xgn ocore vdda sumc 0 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgp ocore 0 sumc vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+* ammeter of the core feed, positive into sum
+vicore sumc sum 0
 
 * reference: d high takes 12.5 uA out of the sum node, d low puts it in, each side on a
 * 0.5 uA pedestal; the pattern r (+1 d high, -1 d low, 0 off) until 23 us, the loop's d after
@@ -105,7 +107,7 @@ adac [dqb] [dloop] toanalog
 
 .control
 set num_threads=1
-save v(vint) v(sum) v(vmid) v(dloop) v(iout) vpa#branch
+save v(vint) v(sum) v(vmid) v(dloop) v(iout) v(vdda) vpa#branch vicore#branch
 tran 2n 60u 0 2n
 
 * block currents
@@ -158,63 +160,20 @@ let sxb = (sx3 + sx4 + abs(sx3 - sx4))/2
 let sum_excursion_mv = 1000*(sxa + sxb + abs(sxa - sxb))/2
 echo "sum_excursion_mv = $&sum_excursion_mv"
 
-* burst: clamp of vint and the sum node's excursion
-meas tran vcl min dv from=30u to=40u
-meas tran vch max dv from=30u to=40u
-let vint_clamp_mv = 1000*vcl
-if abs(vch) > abs(vcl)
-  let vint_clamp_mv = 1000*vch
-end
-echo "vint_clamp_mv = $&vint_clamp_mv"
-meas tran sb max as from=30u to=40u
-let sum_burst_mv = 1000*sb
-echo "sum_burst_mv = $&sum_burst_mv"
-
-* balanced path of the closed loop before the burst, cycles 25 to 30
-meas tran bhi max dv from=25u to=30u
-meas tran blo min dv from=25u to=30u
-meas tran bsum max as from=25u to=30u
-* recovery: first cycle after the burst from which every cycle to 60 us stays within
-* 10 mV of the balanced path (vint within its band, sum within its excursion)
-let recovery_cycles = -1
-let k = 19
-while k >= 0
-  let t0 = 40u + k*1u
-  let t1 = t0 + 1u
-  meas tran chi max dv from=$&t0 to=$&t1
-  meas tran clo min dv from=$&t0 to=$&t1
-  meas tran csum max as from=$&t0 to=$&t1
-  if (chi > bhi + 0.01) | (clo < blo - 0.01) | (csum > bsum + 0.01)
-    let recovery_cycles = k + 1
-    break
-  end
-  let k = k - 1
-end
-if recovery_cycles < 0
-  let recovery_cycles = 0
-end
-if recovery_cycles > 19
-  echo "error: no recovery within 20 cycles"
-end
-echo "recovery_cycles = $&recovery_cycles"
-
-* the sum node alone: first cycle after the burst from which it stays within 10 mV of its
-* balanced excursion (the amplifier out of its clamp)
-let sum_recovery_cycles = -1
-let k = 19
-while k >= 0
-  let t0 = 40u + k*1u
-  let t1 = t0 + 1u
-  meas tran csum max as from=$&t0 to=$&t1
-  if csum > bsum + 0.01
-    let sum_recovery_cycles = k + 1
-    break
-  end
-  let k = k - 1
-end
-if sum_recovery_cycles < 0
-  let sum_recovery_cycles = 0
-end
-echo "sum_recovery_cycles = $&sum_recovery_cycles"
+* the closed loop and the burst, for measure_integrator.py overload
+set wr_singlescale
+set wr_vecnames
+meas tran vdda_read avg v(vdda) from=23u to=60u
+echo "vdda = $&vdda_read" > swing_values.txt
+echo "balance_start = 25e-6" >> swing_values.txt
+echo "burst_start = 30e-6" >> swing_values.txt
+echo "burst_stop = 40e-6" >> swing_values.txt
+echo "record_stop = 60e-6" >> swing_values.txt
+let icore = vicore#branch
+linearize v(vint) v(sum) v(vmid) icore
+let vint = v(vint)
+let sum = v(sum)
+let vmid = v(vmid)
+wrdata swing.txt vint sum vmid icore
 .endc
 .end

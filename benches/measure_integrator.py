@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, increasing, load, load_values, report
+from measure import MeasureError, increasing, load, load_values, report, time_mean
 
 FS = 10e-6
 IREF = 12.5e-6
@@ -117,11 +117,11 @@ def overload(folder):
     swing_values.txt: vdda (V); balance_start and burst_start, burst_stop and
     record_stop (s), on clock cycle boundaries. Before burst_start the loop runs
     at zero input; from burst_start to burst_stop icore must be 20 uA within 2 %,
-    and zero within 0.5 uA outside (edges left out). The normal range is the span
+    and zero within 0.5 uA outside, as means over each clock cycle. The normal range is the span
     of vint - vmid from balance_start to burst_start, and one step the median
-    change of vint between the same instants of consecutive cycles there (Iref T
-    / Cint when d toggles at zero input). Figures: overload_clamp_mv, the extreme
-    of vint - vmid from burst_start to burst_stop; overload_sum_mv, the largest
+    change of vint from one cycle boundary to the next there (Iref T / Cint at
+    zero input, whichever way d goes). Figures: overload_clamp_mv, the extreme
+    of vint - vmid from burst_start to a cycle after burst_stop; overload_sum_mv, the largest
     |sum - vmid| from burst_start on; overload_recovery_cycles, whole cycles after
     burst_stop until vint - vmid stays within one step of the normal range to the
     end; step_mv and the range's ends.
@@ -139,20 +139,20 @@ def overload(folder):
     if any(abs(count - round(count)) > 1e-6 or round(count) < 2 for count in cycles):
         raise MeasureError("swing_values.txt: windows are not whole numbers of at least 2 cycles")
 
-    margin = 0.1 * CYCLE
-    icore = table["icore"]
-    inside = (time > burst_start + margin) & (time < burst_stop - margin)
-    outside = ((time > balance_start) & (time < burst_start - margin)) | (time > burst_stop + margin)
-    if np.any(np.abs(icore[inside] / BURST - 1) > BURST_TOLERANCE):
-        raise MeasureError("swing.txt: icore is not 20 uA within 2 % through the burst")
-    if np.any(np.abs(icore[outside]) > ZERO_CURRENT):
-        raise MeasureError("swing.txt: icore is not zero outside the burst")
+    # Cycle means: the sum node's moves at each reference edge charge ocore through the gate
+    starts = balance_start + CYCLE * np.arange(round(sum(cycles)))
+    means = np.array([time_mean(time, table["icore"], start, start + CYCLE) for start in starts])
+    inside = (starts >= burst_start - 1e-12) & (starts < burst_stop - 1e-12)
+    if np.any(np.abs(means[inside] / BURST - 1) > BURST_TOLERANCE):
+        raise MeasureError("swing.txt: icore is not 20 uA within 2 % in every cycle of the burst")
+    if np.any(np.abs(means[~inside]) > ZERO_CURRENT):
+        raise MeasureError("swing.txt: icore is not zero within 0.5 uA in every cycle outside the burst")
 
     vint = table["vint"] - table["vmid"]
     balanced = (time >= balance_start) & (time <= burst_start)
     low, high = vint[balanced].min(), vint[balanced].max()
-    instants = np.arange(round(cycles[0]) + 1) * CYCLE + balance_start + CYCLE / 2
-    instants = instants[instants < burst_start]
+    # d changes at the clock's rise, so the charge between two rises is one whole step
+    instants = balance_start + CYCLE * np.arange(round(cycles[0]) + 1)
     levels = sample(time, vint, instants, "swing.txt")
     if levels.size < 3:
         raise MeasureError("swing.txt: fewer than 3 cycles to measure a step")
@@ -160,7 +160,8 @@ def overload(folder):
     if step <= 0:
         raise MeasureError("swing.txt: vint does not move at zero input")
 
-    during = (time >= burst_start) & (time <= burst_stop)
+    # the edge that ends the burst takes vint further for a moment
+    during = (time >= burst_start) & (time <= burst_stop + CYCLE)
     extreme = vint[during][np.argmax(np.abs(vint[during]))]
     excursion = np.max(np.abs(table["sum"] - table["vmid"])[time >= burst_start])
 

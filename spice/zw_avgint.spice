@@ -9,23 +9,23 @@ xcap sum vint VSS zw_avgint_cap
 * Eight 41.8 um squares a layer, 3.53 pF each. met3 is the lowest plate and goes on vint,
 * so its substrate capacitance loads the amplifier and not the sum node.
 .subckt zw_avgint_cap sum vint VSS
-xc11 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc12 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc13 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc14 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc15 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc16 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc17 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
-xc18 sum vint sky130_fd_pr__cap_mim_m3_1 w=41.8 l=41.8
+xc11 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc12 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc13 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc14 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc15 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc16 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc17 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
+xc18 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
 * upper layer: met4 bottom plate on sum, capm2 top plate on vint
-xc21 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc22 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc23 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc24 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc25 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc26 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc27 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
-xc28 vint sum sky130_fd_pr__cap_mim_m3_2 w=41.8 l=41.8
+xc21 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc22 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc23 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc24 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc25 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc26 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc27 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
+xc28 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
 * met3 plate over field oxide, about 0.03 fF/um2 on 14,000 um2
 cbot vint VSS 0.42p
 * sum routing across the array

@@ -198,18 +198,20 @@ BURST_STOP = 20e-6
 
 
 def overload_record(clamp=-1.2, recovery=4, burst=20 * UA, sign=1.0):
-    """Balanced toggling from 2 us, a burst ramping vint to its clamp, and a linear return.
+    """Balanced ramps from 2 us, a burst ramping vint to its clamp, and a linear return.
 
-    vint sits at +-STEP/2 on alternate cycles; from the burst it runs to clamp and
-    after it takes recovery - 0.5 cycles back to the band of one step, then toggles
-    again.
+    At zero input vint ramps one step a cycle, up and down on alternate cycles,
+    between -STEP/2 and +STEP/2. From the burst it runs to clamp, and after it
+    takes recovery - 0.5 cycles back to just inside one step of that range, then
+    ramps again.
     """
     time = np.linspace(0, 40e-6, 40001)
-    cycle = np.floor(time / 1e-6)
-    vint = np.where(cycle % 2 == 0, STEP / 2, -STEP / 2)
+    phase = time / 1e-6 - np.floor(time / 1e-6)
+    rising = np.floor(time / 1e-6) % 2 == 0
+    vint = np.where(rising, -STEP / 2 + STEP * phase, STEP / 2 - STEP * phase)
     during = (time >= BURST_START) & (time < BURST_STOP)
-    vint[during] = np.maximum(clamp, -0.4 * (time[during] - BURST_START) / 1e-6) if clamp < 0 else \
-        np.minimum(clamp, 0.4 * (time[during] - BURST_START) / 1e-6)
+    ramp = 0.4 * (time[during] - BURST_START) / 1e-6
+    vint[during] = np.maximum(clamp, -ramp) if clamp < 0 else np.minimum(clamp, ramp)
     edge = STEP / 2 + STEP
     back = BURST_STOP + (recovery - 0.5) * 1e-6
     returning = (time >= BURST_STOP) & (time < back)
@@ -218,11 +220,10 @@ def overload_record(clamp=-1.2, recovery=4, burst=20 * UA, sign=1.0):
     vint *= sign
     vmid = np.full_like(time, 1.65)
     icore = np.where(during, burst, 0.0)
-    icore[np.abs(time - BURST_START) < 5e-8] = burst / 2
-    icore[np.abs(time - BURST_STOP) < 5e-8] = burst / 2
-    total = vmid + vint
+    icore[np.abs(time - BURST_START) < 5e-9] = burst / 2
+    icore[np.abs(time - BURST_STOP) < 5e-9] = burst / 2
     summing = vmid + np.where(during, 0.3, 0.01)
-    return time, total, summing, vmid, icore
+    return time, vmid + vint, summing, vmid, icore
 
 
 def write_overload(folder, **kwargs):

@@ -21,7 +21,10 @@ vsen sen 0 pulse({vdd/2+dv-dstep} {vdd/2+dv+dstep} 1.1u 5n 5n 995n 2u) ac 1
 rsen sen inp 50k
 
 * vint, toggling va around VMID at each falling clock edge, from the integrator through 1 kOhm
-vvin vinr 0 pulse({vdd/2-va} {vdd/2+va} 1u 5n 5n 995n 2u)
+* Ramps of 200 ns, 3 V/us for 0.6 V: the integrator's vint moves at 0.45 V/us at most, and
+* 2.5 V/us in the sum node's dip at a reference edge. A 5 ns step coupled through the pair's
+* gate-drain capacitance and put the latch's input 70 mV above VDDL at ff_hot.
+vvin vinr 0 pulse({vdd/2-va} {vdd/2+va} 1u 200n 200n 800n 2u)
 rvin vinr vint 1k
 
 * avg at VDDA level
@@ -212,6 +215,12 @@ foreach amp 0.3 0.005
   let worst_stress = max(vecmax(hi - lo), $stress)
   set stress = "$&worst_stress"
 end
+* output common mode in averaging mode, vint at VMID, against out_cm_v of calibration
+alterparam va = 0
+reset
+op
+let outcm_avg = (v(outp) + v(outm))/2
+echo "out_cm_avg_v = $&outcm_avg"
 echo "avg_errors = $errors"
 echo "avg_decide_ns = $decide"
 echo "preamp_avg_ua = $preamp_avg"
