@@ -1,6 +1,5 @@
 """Figures of the averaging integrator's benches, from the tables that their decks write into $SIGNOFF_DIR."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -114,17 +113,19 @@ def overload(folder):
     """swing.txt: columns time (s), vint, sum, vmid (V) and icore (A, the core feed's
     ammeter into the sum node).
 
-    swing_values.txt: vdda (V); balance_start and burst_start, burst_stop and
+    swing_values.txt: vdda (V); balance_start, burst_start, burst_stop and
     record_stop (s), on clock cycle boundaries. Before burst_start the loop runs
-    at zero input; from burst_start to burst_stop icore must be 20 uA within 2 %,
-    and zero within 0.5 uA outside, as means over each clock cycle. The normal range is the span
-    of vint - vmid from balance_start to burst_start, and one step the median
-    change of vint from one cycle boundary to the next there (Iref T / Cint at
-    zero input, whichever way d goes). Figures: overload_clamp_mv, the extreme
-    of vint - vmid from burst_start to a cycle after burst_stop; overload_sum_mv, the largest
-    |sum - vmid| from burst_start on; overload_recovery_cycles, whole cycles after
-    burst_stop until vint - vmid stays within one step of the normal range to the
-    end; step_mv and the range's ends.
+    at zero input. icore, as a mean over each clock cycle, must be 20 uA within
+    2 % from burst_start to burst_stop and zero within 0.5 uA outside. The normal
+    range is the span of vint - vmid from balance_start to burst_start, and one
+    step the median change of vint from one cycle boundary to the next there
+    (Iref T / Cint at zero input, whichever way d goes).
+
+    Figures: overload_clamp_mv, the extreme of vint - vmid from burst_start to a
+    cycle after burst_stop; overload_sum_mv, the largest |sum - vmid| from
+    burst_start on; overload_recovery_cycles, whole cycles after burst_stop until
+    vint - vmid stays within one step of the normal range to the end; step_mv and
+    the range's ends.
     """
     table = load(folder / "swing.txt", ("time", "vint", "sum", "vmid", "icore"))
     names = ("vdda", "balance_start", "burst_start", "burst_stop", "record_stop")
@@ -174,7 +175,7 @@ def overload(folder):
             recovery = k
             break
     if recovery is None or recovery > after - 3:
-        raise MeasureError(f"swing.txt: vint not back within one step for 3 cycles before the record ends")
+        raise MeasureError("swing.txt: vint not back within one step for 3 cycles before the record ends")
     return {"overload_clamp_mv": extreme * 1e3, "overload_sum_mv": excursion * 1e3,
             "overload_recovery_cycles": recovery, "step_mv": step * 1e3,
             "normal_low_mv": low * 1e3, "normal_high_mv": high * 1e3}

@@ -5,9 +5,11 @@ xamp VDDA VSS vbn vcn vbp vcp VMID sum vint en enb hold holdb zw_avgint_amp
 xcap sum vint VSS zw_avgint_cap
 .ends
 
-* Cint, 56 pF at tt, stacked MIM: cap_mim_m3_1 under cap_mim_m3_2 on one footprint
-* Eight 41.8 um squares a layer, 3.53 pF each. met3 is the lowest plate and goes on vint,
-* so its substrate capacitance loads the amplifier and not the sum node.
+* Cint, 63 pF at tt (56 pF with capacitors low), stacked MIM: cap_mim_m3_1 under cap_mim_m3_2
+* on one footprint. Eight 44.3 um squares a layer, 3.96 pF each. 56 pF left no room for the sum
+* node's dip of about 0.1 V at each reference edge: vint reached VMID - 0.76 V at ff_hot.
+* met3 is the lowest plate and goes on vint, so its substrate capacitance loads the amplifier
+* and not the sum node.
 .subckt zw_avgint_cap sum vint VSS
 xc11 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
 xc12 sum vint sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
@@ -26,8 +28,8 @@ xc25 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
 xc26 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
 xc27 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
 xc28 vint sum sky130_fd_pr__cap_mim_m3_2 w=44.3 l=44.3
-* met3 plate over field oxide, about 0.03 fF/um2 on 14,000 um2
-cbot vint VSS 0.42p
+* met3 plate over field oxide, about 0.03 fF/um2 on 15,700 um2
+cbot vint VSS 0.47p
 * sum routing across the array
 cws sum VSS 50f
 .ends
