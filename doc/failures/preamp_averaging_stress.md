@@ -43,4 +43,6 @@ Schematic, `signoff sim benches/blocks/blocks.toml comparator --corner C`. Calib
 | avg_errors | 0 | 0 | 0 |
 | preamp_avg_ua | 2.24 | 2.14 | 2.33 |
 
+At the crossings of the block benches (cross_hi: tt, VDDA 3.6 V, VDDL 1.62 V; cross_lo: tt, VDDA 3.0 V, VDDL 1.98 V) the spread in averaging mode is 1.6450 and 2.0051 V against 1.6453 and 2.0047 V in calibration, where the old preamp gave 1.8333 and 2.2978 V with the same ramps. Every decision came out right at every corner and crossing.
+
 Still open: in averaging mode the output common mode sits 21 to 58 mV above calibration's, and the spread exceeds calibration's by 0.3 mV at tt and at ff_hot (it is 0.2 mV lower at ss_cold). With the old 5 ns steps the new preamp still puts the latch's input about 70 mV above VDDL at ff_hot.
