@@ -179,3 +179,26 @@ def overload(loop, burst=20e-6, burst_cycles=100, win=2, start_window=1):
     if len(windows) < start_window + 2:
         raise AveragingError("overload record ended before the window after the burst")
     return windows[start_window].over, windows[start_window + 1].current
+
+
+def burst_recovery(loop, burst=20e-6, burst_cycles=10, before=32, after=32):
+    """A burst into the loop at zero input, as the block transient of the overload runs it.
+
+    Returns the extreme of vint (V from VMID) from the burst to a cycle after it, and the whole
+    cycles after the burst until vint stays within one step (Iref T / Cint) of its range before it,
+    both from vint at the cycle ends.
+    """
+    current = np.zeros(2 * (before + burst_cycles + after))
+    current[2 * before:2 * (before + burst_cycles)] = burst
+    _, trace = loop.run(current, win=3)
+    v = np.array([value for _, value in trace])
+    normal = v[before // 2:before]
+    step = IREF * PERIOD / loop.integrator.cint
+    low, high = normal.min() - step, normal.max() + step
+    during = v[before:before + burst_cycles + 1]
+    extreme = during[np.argmax(np.abs(during))]
+    outside = (v < low) | (v > high)
+    for k in range(after):
+        if not outside[before + burst_cycles + k:].any():
+            return float(extreme), k
+    raise AveragingError("vint not back within one step of its range by the end of the record")

@@ -305,6 +305,7 @@ def run_average(folder, header, netlist, corner):
     code = model.trim_code()
 
     over, next_current = averaging.overload(loop, OVERLOAD_BURST, OVERLOAD_CYCLES, OVERLOAD_WIN)
+    extreme, recovery = averaging.burst_recovery(loop, OVERLOAD_BURST)
     errors, averager_errors = [], []
     for frequency in REAL_POWER_FREQUENCIES:
         for phase in REAL_POWER_PHASES:
@@ -324,6 +325,8 @@ def run_average(folder, header, netlist, corner):
         "threshold_mv": loop.threshold * 1e3,
         "overload_over": int(over),
         "overload_next_na": abs(next_current) * 1e9,
+        "burst_extreme_mv": extreme * 1e3,
+        "burst_recovery_cycles": recovery,
         "real_power_worst_na": abs(worst(errors)) * 1e9,
         "real_power_averager_na": abs(worst(averager_errors)) * 1e9,
         "trim_code_model": code,

@@ -217,3 +217,18 @@ def test_record_file_with_a_missing_column_fails(tmp_path):
     path.write_text("time ix iy d vint vdda\n0 8e-6 5e-6 0 0 3.3\n1e-8 8e-6 5e-6 0 0 3.3\n")
     with pytest.raises(measure.MeasureError):
         measure.load(path, ("time", "ix", "iy", "ibias", "d", "vint", "vdda"))
+
+
+def test_burst_drives_vint_against_its_sign_and_recovers():
+    loop = Loop(Integrator(63e-12, low=-1.65, high=1.65))
+    extreme, recovery = averaging.burst_recovery(loop, burst=20 * UA)
+    # 10 cycles of 20 uA in against 12.5 uA out: about 1.2 V below VMID, then 1.2 V / 0.2 V a cycle back
+    assert -1.65 <= extreme < -1.0
+    assert 3 <= recovery <= 8
+    extreme, _ = averaging.burst_recovery(loop, burst=-20 * UA)
+    assert 1.0 < extreme <= 1.65
+
+
+def test_burst_stops_at_the_clamp():
+    extreme, _ = averaging.burst_recovery(Loop(Integrator(63e-12, low=-0.9, high=0.9)), burst=20 * UA)
+    assert extreme == -0.9
