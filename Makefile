@@ -25,7 +25,7 @@ transfer: venv layout
 	$(SIM) linearity --corner tt
 	python3 doc/plot_transfer.py build/signoff/zarwatt.sim.linearity/spec/linearity/tt/linearity.txt doc/transfer.png
 
-# one calibration by the routed zw_sar through d_cosim, and its plot
+# one calibration by the routed zw_logic through d_cosim, and its plot
 calibration: venv layout sar
 	mkdir -p build
 	$(SIM) startup --corner tt --samples 0 --out build/calibration | tee build/calibration.txt
@@ -114,50 +114,57 @@ layout-png: build/layout/zw_core.gds
 clean:
 	rm -rf build
 
-# zw_sar: routed netlist from the flow, its d_cosim builds and the lock-step run against the RTL
-SAR_NETLIST := build/flow/results/sky130hd/zw_sar/base/6_final.v
+# zw_logic: routed netlist from the flow, its d_cosim builds and the lock-step run against the RTL.
+# The targets keep the names sar, sar-rtl and sar-lockstep of the search alone.
+RTL := rtl/zw_sar.sv rtl/zw_avg.sv rtl/zw_logic.sv
+LOGIC_NETLIST := build/flow/results/sky130hd/zw_logic/base/6_final.v
 SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # the kit's functional models; UNIT_DELAY gives each flop a 1 ns clock-to-output
 SC_MODELS := -DFUNCTIONAL '-DUNIT_DELAY=\#1' $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+OUTPUT_CELL := sky130_fd_sc_hd__clkdlybuf4s15_1
+# average[0] is always 0 ((2 count - N) 16384 / N is even), so the flow ties it by conb_1's LO
+OUTPUT_PORTS := 32
 
 .PHONY: flow sar sar-rtl sar-lockstep logic-power
 
 flow:
 	sh flow/run.sh
 
-$(SAR_NETLIST): rtl/zw_sar.sv flow/config.mk flow/zw_sar.sdc flow/corner_slack.tcl flow/run.sh
+$(LOGIC_NETLIST): $(RTL) flow/config.mk flow/zw_logic.sdc flow/corner_slack.tcl flow/run.sh
 	sh flow/run.sh
 
-sar: build/sar/zw_sar.vvp
+sar: build/cosim/zw_logic.vvp
 
-# the routed zw_sar's power at the typical Liberty, an estimate by OpenROAD
-logic-power: $(SAR_NETLIST)
-	RESULTS=build/flow/results/sky130hd/zw_sar/base openroad -exit -no_init flow/power.tcl
+# the routed zw_logic's power at the typical Liberty, an estimate by OpenROAD
+logic-power: $(LOGIC_NETLIST)
+	RESULTS=build/flow/results/sky130hd/zw_logic/base openroad -exit -no_init flow/power.tcl
 
-sar-rtl: build/sar/zw_sar_rtl.vvp
+sar-rtl: build/cosim/zw_logic_rtl.vvp
 
-build/sar/zw_sar.vvp: benches/zw_sar_cosim.sv $(SAR_NETLIST)
-	mkdir -p build/sar
-	@# spice/zarwatt.spice models each output port's driver as this cell
-	test $$(grep -c 'sky130_fd_sc_hd__clkdlybuf4s15_1 output' $(SAR_NETLIST)) -eq 11 || \
-	  { echo "the flow's output buffers are no longer clkdlybuf4s15_1; update spice/zarwatt.spice" >&2; exit 1; }
-	iverilog -g2012 $(SC_MODELS) -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv $(SAR_NETLIST)
+build/cosim/zw_logic.vvp: benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
+	mkdir -p build/cosim
+	@# spice/zarwatt.spice models each output port's driver as these cells
+	test $$(grep -c '$(OUTPUT_CELL) output' $(LOGIC_NETLIST)) -eq $(OUTPUT_PORTS) || \
+	  { echo "the flow's output buffers are no longer $(OUTPUT_CELL) on $(OUTPUT_PORTS) outputs; update spice/zarwatt.spice" >&2; exit 1; }
+	grep -q 'sky130_fd_sc_hd__conb_1 .*(\.LO(average\[0\]));' $(LOGIC_NETLIST) || \
+	  { echo "average[0] is no longer tied low by conb_1; update spice/zarwatt.spice" >&2; exit 1; }
+	iverilog -g2012 $(SC_MODELS) -s zw_logic_cosim -o $@ benches/zw_logic_cosim.sv $(LOGIC_NETLIST)
 
-build/sar/zw_sar_rtl.vvp: benches/zw_sar_cosim.sv rtl/zw_sar.sv
-	mkdir -p build/sar
-	iverilog -g2012 -s zw_sar_cosim -o $@ benches/zw_sar_cosim.sv rtl/zw_sar.sv
+build/cosim/zw_logic_rtl.vvp: benches/zw_logic_cosim.sv $(RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -s zw_logic_cosim -o $@ benches/zw_logic_cosim.sv $(RTL)
 
-# generated: the routed netlist with its module renamed, so that the RTL can stand beside it
-build/sar/zw_sar_gates.v: $(SAR_NETLIST)
-	mkdir -p build/sar
-	sed '0,/^module zw_sar /s//module zw_sar_gates /' $< > $@
-	grep -q '^module zw_sar_gates ' $@
+# generated: the routed netlist with its top renamed, so that the RTL can stand beside it
+build/cosim/zw_logic_gates.v: $(LOGIC_NETLIST)
+	mkdir -p build/cosim
+	sed '0,/^module zw_logic /s//module zw_logic_gates /' $< > $@
+	grep -q '^module zw_logic_gates ' $@
 
-sar-lockstep: build/sar/zw_sar_gates.v benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv
-	iverilog -g2012 $(SC_MODELS) -s zw_sar_lockstep -o build/sar/lockstep.vvp \
-	  benches/zw_sar_lockstep.sv benches/zw_sar_cosim.sv rtl/zw_sar.sv build/sar/zw_sar_gates.v
-	vvp -n build/sar/lockstep.vvp > build/sar/lockstep.txt; status=$$?; cat build/sar/lockstep.txt; test $$status -eq 0
-	grep -q '^mismatches = 0$$' build/sar/lockstep.txt
+sar-lockstep: build/cosim/zw_logic_gates.v benches/zw_logic_lockstep.sv benches/zw_logic_cosim.sv $(RTL)
+	iverilog -g2012 $(SC_MODELS) -s zw_logic_lockstep -o build/cosim/lockstep.vvp \
+	  benches/zw_logic_lockstep.sv benches/zw_logic_cosim.sv $(RTL) build/cosim/zw_logic_gates.v
+	vvp -n build/cosim/lockstep.vvp > build/cosim/lockstep.txt; status=$$?; cat build/cosim/lockstep.txt; test $$status -eq 0
+	grep -q '^mismatches = 0$$' build/cosim/lockstep.txt
 
 # mismatch budget of the averaging reference at the three corners, outside CI
 # signoff writes each corner's deck and voids the run, because sens makes BSIM4 report errors

@@ -1,4 +1,4 @@
-"""Slack and routing figures of the zw_sar flow, from ORFS's reports and metrics."""
+"""Slack and routing figures of the zw_logic flow, from ORFS's reports and metrics."""
 import json
 import math
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-RUN = Path("sky130hd/zw_sar/base")
+RUN = Path("sky130hd/zw_logic/base")
 # metrics and reports written by the flow under WORK_HOME
 CORNER_REPORT = Path("reports") / RUN / "6_corner_slack.rpt"
 FINISH_METRICS = Path("logs") / RUN / "6_report.json"

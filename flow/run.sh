@@ -1,5 +1,5 @@
 #!/bin/sh
-# zw_sar through ORFS on sky130hd, afresh; prints setup_slack_ns, hold_slack_ns, route_violations
+# zw_logic through ORFS on sky130hd, afresh; prints setup_slack_ns, hold_slack_ns, route_violations
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 # own folder under signoff, build/flow from make

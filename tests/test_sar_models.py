@@ -1,4 +1,4 @@
-"""The kit's functional sky130_fd_sc_hd models, as the Makefile compiles them for zw_sar."""
+"""The kit's functional sky130_fd_sc_hd models, as the Makefile compiles them for zw_logic."""
 
 import os
 import re
