@@ -1,13 +1,15 @@
 // Lock-step run of zw_logic: the RTL, through the d_cosim wrapper, against the routed netlist.
 // Both get the same clock, a random comp after each falling edge, and random MODE, WIN and resets;
-// a second part runs whole windows at WIN 0 and 1. Outputs are compared in the middle of each clock
+// a second part runs whole windows at every WIN. Outputs are compared in the middle of each clock
 // phase, X and Z included.
 `timescale 1ns / 1ps
 
 module zw_logic_lockstep;
 
   localparam int RANDOM_CYCLES = 4000;
-  localparam int WINDOW_CYCLES = 5300;   // about four windows at WIN 0, then three at WIN 1
+  localparam int WIN1_CYCLES = 3650;     // three windows of 1024
+  localparam int WIN2_CYCLES = 4200;     // one window of 4096
+  localparam int WINDOW_CYCLES = 26300;  // four at WIN 0, three at WIN 1, one each at WIN 2 and 3
   localparam int PERIOD_NS = 1000;       // 1 MHz
   localparam int HALF_NS = PERIOD_NS / 2;
   localparam int SHOWN = 10;             // mismatches printed in full
@@ -99,8 +101,8 @@ module zw_logic_lockstep;
     if (mismatches != 0) $fatal(1, "gate-level netlist differs from the RTL");
     if (searches == 0 || cut_short == 0 || saturations == 0)
       $fatal(1, "the run missed a finished, a saturated or a cut-short search");
-    if (results[0] < 3 || results[1] < 3 || overs == 0)
-      $fatal(1, "the run missed whole windows at WIN 0 or 1, or a window with over");
+    if (results[0] < 3 || results[1] < 3 || results[2] < 1 || results[3] < 1 || overs == 0)
+      $fatal(1, "the run missed whole windows at some WIN, or a window with over");
     $finish;
   end
 
@@ -125,7 +127,7 @@ module zw_logic_lockstep;
       rst_n = 1'b0;
     end
 
-    // whole windows: calibration, averaging at WIN 0 with MODE dropped once, then WIN 1
+    // whole windows: calibration, averaging at WIN 0 with MODE dropped once, then WIN 1, 2 and 3
     #(offset());
     decisions = RANDOM;
     win = 2'd0;
@@ -144,6 +146,16 @@ module zw_logic_lockstep;
     #(offset()) mode = 1'b0;
     repeat (5) @(posedge clk);
     #(offset()) win = 2'd1;
+    mode = 1'b1;
+    repeat (WIN1_CYCLES) @(posedge clk);
+    #(offset()) mode = 1'b0;
+    repeat (5) @(posedge clk);
+    #(offset()) win = 2'd2;
+    mode = 1'b1;
+    repeat (WIN2_CYCLES) @(posedge clk);
+    #(offset()) mode = 1'b0;
+    repeat (5) @(posedge clk);
+    #(offset()) win = 2'd3;
     mode = 1'b1;
   end
 
