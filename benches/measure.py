@@ -520,6 +520,132 @@ def input_resistance(path):
     return max(slopes)
 
 
+# Averaging mode
+
+PERIOD = 1e-6
+IREF_RATIO = 1.25
+AVERAGE_PHASE = 0.25      # d and vint read a quarter into each cycle, clear of the edges and the clock
+AVERAGE_POINTS = ((0.0, 0.0), (FS, FS), (FS, -FS), (-FS, FS), (-FS, -FS))
+AVERAGE_RUN_WINDOWS = ((15.0e-6, 15.5e-6), (16.5e-6, 17.0e-6), (18.0e-6, 18.5e-6), (19.5e-6, 20.0e-6), (21.0e-6, 21.5e-6))
+AVERAGE_FIRST_CYCLE = 24  # averaging segments of 14 cycles from here, one a point
+AVERAGE_SEGMENT = 14
+AVERAGE_SETTLE = 3
+AVERAGE_CYCLES = 8
+AVERAGE_INPUT_TOLERANCE = 0.01
+AVERAGE_DONE_BY = 14e-6
+AVERAGE_CINT_SPAN = (2e-6, 90e-6)
+
+
+def charge_balance(time, d, vint, start, least, last, up, down, cint, phase=AVERAGE_PHASE):
+    """Mean current into the sum node from all but the reference, over whole cycles from cycle start.
+
+    d and vint (V from VMID) are read phase into each cycle. The reference reaches sum tens of ns
+    after each d edge; the lag cancels between a rising and a falling edge, so the record ends on
+    the d value that it starts with, after least cycles or more, and not past cycle last.
+    up: Iref into sum with d low; down: Iref out of sum with d high (A). Returns the mean (A), the
+    cycles and the count of d high.
+    """
+    if not 0 < phase < 1 or least < 1 or last < start + least:
+        raise MeasureError("charge balance: bad record bounds")
+    samples = (np.arange(start, last + 1) + phase) * PERIOD
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError(f"charge balance: cycles {start} to {last} are not all in the record")
+    level = np.interp(samples, time, d)
+    high = level.max()
+    if high < 1.0:
+        raise MeasureError(f"charge balance: d never reaches a logic high in cycles {start} to {last}")
+    bits = (level > high / 2).astype(int)
+    ends = [k for k in range(least, bits.size) if bits[k] == bits[0]]
+    if not ends:
+        raise MeasureError(f"charge balance: d does not return to its first value by cycle {last}")
+    cycles = ends[0]
+    bits = bits[:cycles + 1]
+    weights = np.ones(bits.size)
+    weights[0], weights[-1] = 1 - phase, phase
+    into = np.where(bits == 1, -down, up)
+    v_start, v_end = np.interp(samples[[0, cycles]], time, vint)
+    mean = -(cint * (v_end - v_start) + PERIOD * float(np.sum(weights * into))) / (cycles * PERIOD)
+    return mean, cycles, int(bits[1:].sum())
+
+
+def majority_start(time, d, first, last, phase=AVERAGE_PHASE):
+    """First cycle from first whose d is the more common value over cycles first to last."""
+    level = np.interp((np.arange(first, last + 1) + phase) * PERIOD, time, d)
+    bits = (level > level.max() / 2).astype(int)
+    common = int(2 * bits.sum() >= bits.size)
+    return first + int(np.argmax(bits == common))
+
+
+def average(folder):
+    """average.txt: columns time (s), ix, iy, ibias, iout, ivdda, ivddl (A), vdda_v, vddl_v (V), the
+    logic levels done, mode, avg, hold, d and chop (V), vint and vsum (V from VMID) and vcref (V).
+
+    Calibration at zero input, then run mode at the five AVERAGE_POINTS, then MODE high and the same
+    points again, AVERAGE_SEGMENT cycles each. avg_error_pct is the largest |average - Iout| over the
+    points, % of FS, where Iout is IOUT's mean over the point's run window and the average is the charge
+    balance with Iref = 1.25 x the IBIAS pin current, as AVG scales it. Cint is read from its own cell,
+    fed 1 uA (vcref). avg_power_mw is the largest mean of vdda |ivdda| + vddl |ivddl| over a record.
+    """
+    table = load(folder / "average.txt", ("time", "ix", "iy", "ibias", "iout", "ivdda", "ivddl", "vdda_v", "vddl_v",
+                                          "done_level", "mode_level", "avg_level", "hold_level", "d_level",
+                                          "chop_level", "vint", "vsum", "vcref"))
+    time = increasing(table["time"], "average.txt time")
+    rail = float(np.median(table["vddl_v"]))
+
+    def level(name, at):
+        return float(np.interp(at, time, table[name])) > rail / 2
+
+    def readback(name, wanted, start, stop):
+        read = time_mean(time, table[name], start, stop)
+        if abs(read - wanted) > AVERAGE_INPUT_TOLERANCE * max(abs(wanted), FS):
+            raise MeasureError(f"average.txt: {name} reads {read * 1e6:.4f} uA over {start * 1e6:g} to "
+                               f"{stop * 1e6:g} us, not {wanted * 1e6:.4f} uA")
+        return read
+
+    if not level("done_level", AVERAGE_DONE_BY):
+        raise MeasureError(f"average.txt: DONE is not high by {AVERAGE_DONE_BY * 1e6:g} us")
+    ibias = readback("ibias", IB, AVERAGE_RUN_WINDOWS[0][0], time[-1])
+    iref = IREF_RATIO * ibias
+
+    start, stop = AVERAGE_CINT_SPAN
+    slope = np.polyfit(time[(time >= start) & (time <= stop)], table["vcref"][(time >= start) & (time <= stop)], 1)[0]
+    if not slope > 0:
+        raise MeasureError("average.txt: Cint's reference cell does not charge")
+    cint = 1e-6 / slope
+
+    figures = {"cint_pf": cint * 1e12, "iref_ua": iref * 1e6}
+    errors, powers = [], []
+    drawn = table["vdda_v"] * np.abs(table["ivdda"]) + table["vddl_v"] * np.abs(table["ivddl"])
+    for index, ((ix, iy), (run_start, run_stop)) in enumerate(zip(AVERAGE_POINTS, AVERAGE_RUN_WINDOWS)):
+        for name, wanted in (("ix", ix), ("iy", iy)):
+            readback(name, wanted, run_start, run_stop)
+        if level("avg_level", run_stop) or level("mode_level", run_stop):
+            raise MeasureError(f"average.txt: not in run mode at {run_stop * 1e6:g} us")
+        iout = time_mean(time, table["iout"], run_start, run_stop)
+
+        first = AVERAGE_FIRST_CYCLE + index * AVERAGE_SEGMENT + AVERAGE_SETTLE
+        last = AVERAGE_FIRST_CYCLE + (index + 1) * AVERAGE_SEGMENT
+        begin = majority_start(time, table["d_level"], first, last - AVERAGE_CYCLES)
+        mean, cycles, count = charge_balance(time, table["d_level"], table["vint"], begin, AVERAGE_CYCLES, last,
+                                             iref, iref, cint)
+        record = ((begin + AVERAGE_PHASE) * PERIOD, (begin + cycles + AVERAGE_PHASE) * PERIOD)
+        for name, wanted in (("ix", ix), ("iy", iy)):
+            readback(name, wanted, *record)
+        for name, wanted in (("avg_level", True), ("mode_level", True), ("hold_level", False), ("chop_level", False)):
+            if any(level(name, at) != wanted for at in np.linspace(*record, 5)):
+                raise MeasureError(f"average.txt: {name.removesuffix('_level')} is not "
+                                   f"{'high' if wanted else 'low'} through the record of point {index}")
+        errors.append(abs(mean - iout) / FS * 100)
+        powers.append(time_mean(time, drawn, *record))
+        figures[f"average_{index}_na"] = mean * 1e9
+        figures[f"iout_{index}_na"] = iout * 1e9
+        figures[f"cycles_{index}"] = cycles
+    figures["avg_error_pct"] = max(errors)
+    figures["avg_power_mw"] = max(powers) * 1e3
+    figures["vdda_v"] = time_mean(time, table["vdda_v"], AVERAGE_RUN_WINDOWS[0][0], time[-1])
+    return figures
+
+
 BENCHES = {
     "transfer": transfer,
     "linearity": linearity,
@@ -530,6 +656,7 @@ BENCHES = {
     "headroom": headroom,
     "power": power,
     "review": review,
+    "average": average,
 }
 
 

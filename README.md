@@ -16,10 +16,11 @@ Each loop hands the subtractor the sum of its two signal-device currents, IP + I
  trim[5:0], half --[zw_lshift x7]--[zw_trimdac, (code-31.5) x 40 nA]------------------------------ ocore
  cal --[zw_lshift]--[zw_steer]-- ocore to IOUT (run) or to sense, 50 kOhm to VMID (calibration)
  sense, VMID --[zw_preamp, loads to VDDL]--[zw_latch, StrongARM]-- comp
- CLK, RST_N, comp --[zw_sar]-- trim[5:0], cal, half, cmp_clk, DONE, SATURATED
+ CLK, RST_N, MODE, WIN[1:0], comp --[zw_logic: zw_sar + zw_avg]-- trim[5:0], cal, half, cmp_clk, avg, hold, d, chop,
+                                                          DONE, SATURATED, AVG[15:0], VALID, OVER
 ```
 
-zw_analog (spice/zw_analog.spice) holds every analog block and takes trim[5:0], cal, half and cmp_clk as ports, so that the DC, AC and noise benches set the trim code themselves. zarwatt (spice/zarwatt.spice) is zw_analog with the start-up logic zw_sar (rtl/zw_sar.sv), which ngspice runs through d_cosim as the routed netlist from the kit's stock OpenROAD flow, each output through the flow's own output cell as a transistor netlist on VDDL.
+zw_analog (spice/zw_analog.spice) holds every analog block and takes trim[5:0], cal, half and cmp_clk as ports, so that the DC, AC and noise benches set the trim code themselves. zarwatt (spice/zarwatt.spice) is zw_analog with its logic zw_logic (rtl/zw_logic.sv: the start-up search zw_sar and the averager zw_avg), which ngspice runs through d_cosim as the routed netlist from the kit's stock OpenROAD flow, each output through the flow's own output cell as a transistor netlist on VDDL.
 
 | Port | Kind | Range |
 |---|---|---|
@@ -76,13 +77,13 @@ The drawn core signs off on its own in `signoff run signoff/zw_core.toml`: DRC c
 
 ![The drawn core](doc/zw_core_layout.png)
 
-![Calibration by zw_sar at tt](doc/calibration.png)
+![Calibration by zw_logic at tt](doc/calibration.png)
 
 ## Start-up logic
 
 zw_sar follows the calibration sequence in the datasheet: two synchronising flops, a settling cycle with the output on the sense resistor, six decisions with the comparator clocked at each falling edge, and one cycle to steer back before DONE. Its self-checking bench (benches/logic/) surrounds the RTL with a behavioural trim DAC and comparator and runs 491 calibrations from a fixed seed, across and beyond the trim range, with late comparator answers, unaligned releases and resets in mid-search; the reset test counts outputs ever unknown after reset. Beside it, the averager zw_avg has a self-checking bench with a behavioural inverting integrator (every WIN, chop, overload bursts, MODE changes and resets in mid-window, charge of consecutive windows), and the reset test covers every output of zw_logic. All run in Icarus as the bench logic.
 
-The flow (flow/config.mk, flow/zw_sar.sdc, flow/run.sh) takes zw_sar through ORFS's stock flow on sky130hd, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate on cells and nets and a hold margin of 0.1 ns. No Liberty file of the kit matches VDDL's ends exactly. The routed netlist (6_final.v) is compiled with the kit's functional Verilog models behind a wrapper with one input vector {comp, rst_n, clk} and one output vector {saturated, done, cmp_clk, half, cal, trim[5:0]} (benches/zw_sar_cosim.sv); in a d_cosim instance the bits are listed from the highest. CI also runs the routed netlist against the RTL for 4000 cycles in Icarus (`make sar-lockstep`, 0 mismatches).
+The flow (flow/config.mk, flow/zw_logic.sdc, flow/run.sh) takes zw_logic through ORFS's stock flow on sky130hd, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate on cells and nets and a hold margin of 0.1 ns. No Liberty file of the kit matches VDDL's ends exactly. The routed netlist (6_final.v) is compiled with the kit's functional Verilog models behind a wrapper with one input vector {win[1:0], mode, comp, rst_n, clk} and two output ports, {saturated, done, cmp_clk, half, cal, trim[5:0]} and {over, valid, average[15:0], chop, d, hold, avg} (benches/zw_logic_cosim.sv): ngspice's Icarus shim keeps each port in one 32-bit word and hangs on a wider one, which tests/test_cosim_ports.py guards (the failure note zw_logic in d_cosim). In a d_cosim instance the bits are listed from the highest. CI also runs the routed netlist against the RTL for 30,300 cycles in Icarus, whole windows at every WIN among them (`make sar-lockstep`, 0 mismatches).
 
 ## Averaging mode, in progress
 
@@ -118,18 +119,18 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 
 | Command | What it does |
 |---|---|
-| `make` | its own Python in build/venv (numpy, scipy, pytest, matplotlib), the drawn core's GDS, the routed zw_sar for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_sar at tt (doc/calibration.png) |
-| `make test` | build/venv, the layout, the routed zw_sar, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), about 25 minutes on 8 cores |
+| `make` | its own Python in build/venv (numpy, scipy, pytest, matplotlib), the drawn core's GDS, the routed zw_logic for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_logic at tt (doc/calibration.png) |
+| `make test` | build/venv, the layout, the routed zw_logic, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), about 25 minutes on 8 cores |
 | `make plots` | the datasheet's transfer, nonlinearity, response and calibration plots from the last `make test` |
 | `make layout` | build/layout/zw_core.gds from layout/zw_core.tcl |
 | `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |
-| `make flow` | the OpenROAD flow of zw_sar, afresh, and its three figures |
-| `make sar` | build/sar/zw_sar.vvp from the routed netlist; runs the flow first if the RTL or the flow's files changed |
-| `make sar-rtl` | build/sar/zw_sar_rtl.vvp, the same wrapper on the RTL |
-| `make sar-lockstep` | the RTL against the routed netlist in Icarus, 4000 cycles |
+| `make flow` | the OpenROAD flow of zw_logic, afresh, and its three figures |
+| `make sar` | build/cosim/zw_logic.vvp from the routed netlist; runs the flow first if the RTL or the flow's files changed |
+| `make sar-rtl` | the same wrapper on the RTL, in build/cosim/ |
+| `make sar-lockstep` | the RTL against the routed netlist in Icarus, 30,300 cycles |
 | `make logic` | the logic benches outside signoff |
 | `make avgref-budget` | the mismatch budget of the averaging reference Iref against the IBIAS pin, three corners |
-| `make logic-power` | OpenROAD's power estimate of the routed zw_sar at the typical Liberty |
+| `make logic-power` | OpenROAD's power estimate of the routed zw_logic at the typical Liberty |
 | `make thd-sweep` | the model bench at tt, THD against amplitude and the grid against the whole circuit; outside CI |
 | `make cal-stats` | 10,000 offset draws a corner through the search; outside CI |
 | `make offset-samples` | the start-up bench with 30 mismatch samples at tt and ss_cold; outside CI |
@@ -141,12 +142,12 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
-| rtl/ | the start-up logic zw_sar in SystemVerilog |
+| rtl/ | the logic in SystemVerilog: zw_sar, zw_avg and zw_logic |
 | layout/ | the Magic script that draws zw_core from the kit's device generators |
-| benches/ | the plain ngspice decks that signoff runs, their shared sources and fixture, the d_cosim wrapper and lock-step bench of zw_sar, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
+| benches/ | the plain ngspice decks that signoff runs, their shared sources and fixture, the d_cosim wrapper and lock-step bench of zw_logic, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
 | benches/logic/ | the self-checking bench and the reset test of the start-up logic, run by benches/run_logic.py |
 | model/ | the Python model of errors and noise, its bench (model/bench.py) and the long records (model/records.py) |
 | signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
-| flow/ | the ORFS configuration, SDC and run script of zw_sar, and the parser of its figures |
+| flow/ | the ORFS configuration, SDC and run script of zw_logic, and the parser of its figures |
 | doc/ | the datasheet, the plan review, the notes on the model and the crossings, a note on each design failure met, the plots and their scripts |
 | tests/ | tests of the measurement, flow, logic-bench and model scripts; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
