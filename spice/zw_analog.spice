@@ -23,7 +23,7 @@ xsteer VDDA VSS ocore IOUT sense sum VMID calh calhb avgh avghb zw_steer
 
 * averaging: integrator on the sum node, reference into or out of it
 xint VDDA VSS IBIAS vcn vbp vcp VMID sum vint avgh avghb holdh holdhb zw_avgint
-xref VDDA VSS IBIAS vcn vbp vcp sum avgh avghb dh dhb choph chophb zw_avgref
+xref VDDA VSS IBIAS vcn vbp vcp sum VMID avgh avghb dh dhb choph chophb zw_avgref
 
 * comparator, preamp on in calibration (sense) and in averaging (vint)
 xpre VDDA VDDL VSS IBIAS vcn calh calhb avgh avghb sense vint VMID outp outm zw_preamp

@@ -5,8 +5,15 @@
 .subckt zw_bias VDDA VSS vbn vcn vbp vcp
 
 * reference, wide-swing cascode so the units see its drain voltage
+* The diode is four stacks of four W=8 L=4 units, a unit's W/L at 16 times its area, so that its
+* mismatch no longer dominates Iref against IBIAS. Each stack's top unit has its bulk on its own
+* source: with every bulk at VSS the stacks ran 9 % weak against a single unit, with every bulk on
+* its source 6 % strong; this way a unit copy of vbn stays within 1 % of 10 uA at every corner.
 xnr1 vbn vcn nr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnr0 nr0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr01 nr0 vbn VSS zw_bias_stack
+xnr02 nr0 vbn VSS zw_bias_stack
+xnr03 nr0 vbn VSS zw_bias_stack
+xnr04 nr0 vbn VSS zw_bias_stack
 
 * PMOS reference, fed by an NMOS unit
 xnp0 np0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -29,4 +36,12 @@ cwn vbn VSS 50f
 cwcn vcn VSS 50f
 cwp vbp VDDA 50f
 cwcp vcp VDDA 50f
+.ends
+
+* four W=8 L=4 units in series, the top one in deep n-well with its bulk on its source
+.subckt zw_bias_stack top gate VSS
+xu1 top gate s2 s2 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu2 s2 gate s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu3 s3 gate s4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xu4 s4 gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -14,6 +14,10 @@ xb vdda 0 vbn vcn vbp vcp zw_bias
 * sum node held at VMID + dv through 100 Ohm; i(vsum) is the current into sum
 vsum sumr 0 {vdd/2+dv}
 rsum sum sumr 100
+* VMID, where the idle side runs, from an outside buffer through 200 Ohm
+vmid vmidr 0 {vdd/2}
+rmid vmidr vmid 200
+cmid vmid 0 10p
 
 * controls from the logic rail through the level shifters, 1 kOhm and 2 ns edges
 * en at 1 us; d high 3-5 us and 9-11 us; chop high from 7 us
@@ -27,7 +31,7 @@ xlen vdda vddl 0 enr en enb zw_lshift
 xld vdda vddl 0 dr d db zw_lshift
 xlch vdda vddl 0 chr chop chopb zw_lshift
 
-xr avdda 0 vbn vcn vbp vcp sum en enb d db chop chopb zw_avgref
+xr avdda 0 vbn vcn vbp vcp sum vmid en enb d db chop chopb zw_avgref
 
 .option method=gear reltol=1e-4
 

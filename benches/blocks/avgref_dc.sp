@@ -6,6 +6,7 @@ vdda vdda 0 {vdd}
 ib vdda vbn 10u
 xb vdda 0 vbn vcn vbp vcp zw_bias
 vsum sum 0 {vdd/2}
+vmid vmid 0 {vdd/2}
 
 * controls at DC, VDDA levels
 ven en 0 {vdd}
@@ -15,7 +16,7 @@ vdb db 0 {(1-dv)*vdd}
 vch chop 0 {chopv*vdd}
 vchb chopb 0 {(1-chopv)*vdd}
 
-xr vdda 0 vbn vcn vbp vcp sum en enb d db chop chopb zw_avgref
+xr vdda 0 vbn vcn vbp vcp sum vmid en enb d db chop chopb zw_avgref
 
 .control
 set num_threads=1

@@ -1,0 +1,310 @@
+"""Figures of the averaging block bench (benches/avgblock.sp) from the charge balance of its records."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+IB = 10e-6
+IREF_RATIO = 1.25
+FS = 10e-6
+COLUMNS = ("time", "vint", "vsum", "d", "chop", "vdda_read", "iin", "ibias", "isteer", "iref")
+OFFSET_INPUTS = (0.0, 10e-6, -10e-6)
+LINEARITY_INPUTS = tuple(np.linspace(-10e-6, 10e-6, 9))
+INPUT_TOLERANCE = 1e-10
+IBIAS_TOLERANCE = 1e-3
+SUPPLY_TOLERANCE = 1e-3
+LOGIC_HIGH = 1.0
+LOGIC_MARGIN = 0.1
+CINT_RANGE = (20e-12, 100e-12)
+SENSE_INPUT = 2e-6
+SWITCH_SEARCH = 100e-9
+REF_SETTLED = 5e-6
+BOUNDARY_LEAD = 20e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Input files
+
+def load_record(path):
+    """A wrdata table with wr_singlescale and wr_vecnames: name -> array, every column of COLUMNS."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path.name}: no data rows")
+    header = lines[0].split()
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path.name}:{number}: {len(words)} columns, header has {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path.name}:{number}: not a number: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path.name}:{number}: nan or inf")
+        rows.append(row)
+    data = np.array(rows).T
+    table = {name: data[header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path.name}: time does not increase")
+    return table
+
+
+def load_values(path):
+    """'name = value' lines as ngspice's print writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path.name}: not a value: {line.strip()}") from None
+        if not equals or not math.isfinite(values[name.strip()]):
+            raise MeasureError(f"{path.name}: not a value: {line.strip()}")
+    for name in ("vdd_corner", "record_cycles", "period", "edge_a", "edge_b"):
+        if name not in values:
+            raise MeasureError(f"{path.name}: no {name}")
+    return values
+
+
+def load_inputs(path):
+    """Record number -> the input current that the deck applied."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["record", "input"]:
+        raise MeasureError(f"{path.name}: no header 'record input'")
+    inputs = {}
+    for words in lines[1:]:
+        if len(words) != 2:
+            raise MeasureError(f"{path.name}: bad line {' '.join(words)}")
+        try:
+            inputs[int(words[0])] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path.name}: bad line {' '.join(words)}") from None
+    if not inputs:
+        raise MeasureError(f"{path.name}: no records")
+    return inputs
+
+
+# Charge balance
+
+def at(table, name, time):
+    if not table["time"][0] <= time <= table["time"][-1]:
+        raise MeasureError(f"{name} at {time:.4g} s: outside the record")
+    return float(np.interp(time, table["time"], table[name]))
+
+
+def window(table, start, stop):
+    """Time and a function giving a column cut to [start, stop], both ends interpolated."""
+    time = table["time"]
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    cut = np.concatenate(([start], time[inside], [stop]))
+    return cut, lambda name: np.interp(cut, time, table[name])
+
+
+def time_mean(table, name, start, stop):
+    cut, column = window(table, start, stop)
+    return float(np.trapezoid(column(name), cut) / (stop - start))
+
+
+def logic_level(value, name, time):
+    if value < LOGIC_MARGIN * LOGIC_HIGH:
+        return 0
+    if value > LOGIC_HIGH:
+        return 1
+    raise MeasureError(f"{name} at {time:.4g} s is {value:.3g} V, between the logic levels")
+
+
+def cint_from_charge(table, start, stop):
+    """Cint as the slope of the charge into sum against the voltage across Cint."""
+    cut, column = window(table, start, stop)
+    current = column("isteer") + column("iref")
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(cut) * (current[1:] + current[:-1]) / 2)))
+    across = column("vsum") - column("vint")
+    if np.ptp(across) < 1e-3:
+        raise MeasureError("vint does not move in the record, so Cint cannot be measured")
+    slope = np.polyfit(across, charge, 1)[0]
+    if not CINT_RANGE[0] <= slope <= CINT_RANGE[1]:
+        raise MeasureError(f"Cint measured as {slope:.4g} F, outside {CINT_RANGE}")
+    return float(slope)
+
+
+def switching_delay(table, edge, cycles, period):
+    """Median delay from a rising clock edge to the zero crossing of the reference's current.
+
+    The record's boundaries sit before the edge, so the count is corrected by this delay.
+    """
+    delays = []
+    for k in range(cycles + 1):
+        time = edge + k * period
+        inside = (table["time"] >= time) & (table["time"] <= time + SWITCH_SEARCH)
+        current = table["iref"][inside]
+        times = table["time"][inside]
+        flips = np.nonzero(np.sign(current[1:]) != np.sign(current[:-1]))[0]
+        if len(flips) and abs(current[0]) > REF_SETTLED and abs(current[-1]) > REF_SETTLED and current[0] * current[-1] < 0:
+            i = flips[0]
+            delays.append(times[i] - current[i] * (times[i + 1] - times[i]) / (current[i + 1] - current[i]) - time)
+    if not delays:
+        raise MeasureError(f"the reference never switches in the record from {edge:.4g} s")
+    return float(np.median(delays))
+
+
+def record_average(table, edge, cycles, period):
+    """Average input over cycles clock periods from the rising clock edge at edge.
+
+    The record runs from BOUNDARY_LEAD before that edge, where every current has settled. d is
+    read at the middle of each cycle, and each cycle's d acts from the reference's switching
+    after its edge, so the record also holds lead plus that delay of the cycle before it and
+    misses as much of its last cycle. The integrator inverts: charge into sum lowers vint, so the
+    charge left on Cint is Cint times the rise of (vsum - vint).
+    """
+    delay = switching_delay(table, edge, cycles, period)
+    start = edge - BOUNDARY_LEAD
+    stop = start + cycles * period
+
+    def d_at(time):
+        return logic_level(at(table, "d", time), "d", time)
+
+    d = [d_at(edge + (k + 0.5) * period) for k in range(cycles)]
+    before = d_at(edge - 0.5 * period)
+    count = sum(d)
+    # reference charge into sum in units of Iref: d high takes Iref out
+    share = period * (cycles - 2 * count) + (BOUNDARY_LEAD + delay) * ((1 - 2 * before) - (1 - 2 * d[-1]))
+    cint = cint_from_charge(table, start, stop)
+    left = (at(table, "vsum", stop) - at(table, "vint", stop)) - (at(table, "vsum", start) - at(table, "vint", start))
+    ibias = time_mean(table, "ibias", start, stop)
+    iref = IREF_RATIO * ibias
+    return {
+        "average": (cint * left - iref * share) / (cycles * period),
+        "count": count,
+        "cint": cint,
+        "delay": delay,
+        "ibias": ibias,
+        "input": time_mean(table, "iin", start, stop),
+        "supply": time_mean(table, "vdda_read", start, stop),
+        "chop": [logic_level(at(table, "chop", edge + (k + 0.5) * period), "chop", edge + (k + 0.5) * period)
+                 for k in range(cycles)],
+    }
+
+
+def check_record(record, claimed, supply, chop):
+    if abs(record["input"] - claimed) > INPUT_TOLERANCE:
+        raise MeasureError(f"input read back as {record['input']:.6g} A, the deck claims {claimed:.6g} A")
+    if abs(record["ibias"] / IB - 1) > IBIAS_TOLERANCE:
+        raise MeasureError(f"IBIAS read back as {record['ibias']:.6g} A, not {IB:.3g} A")
+    if abs(record["supply"] - supply) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"VDDA read back as {record['supply']:.5g} V, the corner has {supply:.5g} V")
+    if any(state != chop for state in record["chop"]):
+        raise MeasureError(f"chop is not {'high' if chop else 'low'} through the record")
+    # d high takes Iref out of sum, so a positive input needs d high in more than half the cycles
+    if abs(claimed) >= SENSE_INPUT and (2 * record["count"] - len(record["chop"])) * claimed <= 0:
+        raise MeasureError(f"d high in {record['count']} of {len(record['chop'])} cycles at {claimed:.3g} A: d has the wrong sense")
+
+
+def measure(folder, supply=None):
+    """Per input: read-back input, chopped average and error. Returns a list of dicts."""
+    folder = Path(folder)
+    values = load_values(folder / "avgblock_values.txt")
+    inputs = load_inputs(folder / "avgblock_inputs.txt")
+    if supply is None:
+        supply = values["vdd_corner"]
+    elif abs(values["vdd_corner"] - supply) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"the deck ran at {values['vdd_corner']:.5g} V, the corner has {supply:.5g} V")
+    cycles = int(round(values["record_cycles"]))
+    if cycles < 1 or cycles != values["record_cycles"]:
+        raise MeasureError(f"record_cycles is {values['record_cycles']}")
+    results = []
+    for number, claimed in sorted(inputs.items()):
+        table = load_record(folder / f"avgblock_{number}.txt")
+        records = []
+        for edge, chop in ((values["edge_a"], 0), (values["edge_b"], 1)):
+            record = record_average(table, edge, cycles, values["period"])
+            check_record(record, claimed, supply, chop)
+            records.append(record)
+        average = sum(record["average"] for record in records) / 2
+        applied = sum(record["input"] for record in records) / 2
+        results.append({"claimed": claimed, "input": applied, "average": average, "error": average - applied,
+                        "cint": records[0]["cint"], "counts": [record["count"] for record in records]})
+    return results
+
+
+def pick(results, level):
+    found = [result for result in results if abs(result["claimed"] - level) <= INPUT_TOLERANCE]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} records at {level:.3g} A, expected one")
+    return found[0]
+
+
+def figures(results):
+    """Offset and gain from 0 and +-10 uA; linearity where the nine inputs over +-10 uA ran."""
+    claimed = sorted(result["claimed"] for result in results)
+    if len(claimed) == len(OFFSET_INPUTS):
+        expected = sorted(OFFSET_INPUTS)
+    elif len(claimed) == len(LINEARITY_INPUTS):
+        expected = sorted(LINEARITY_INPUTS)
+    else:
+        raise MeasureError(f"{len(claimed)} inputs, expected {len(OFFSET_INPUTS)} or {len(LINEARITY_INPUTS)}")
+    if any(abs(a - b) > INPUT_TOLERANCE for a, b in zip(claimed, expected)):
+        raise MeasureError("inputs are not " + ", ".join(f"{level:.3g}" for level in expected))
+
+    zero, high, low = pick(results, 0.0), pick(results, 10e-6), pick(results, -10e-6)
+    gain = (high["average"] - low["average"]) / (high["input"] - low["input"])
+    out = {
+        "offset_na": 1e9 * zero["error"],
+        "offset_abs_na": 1e9 * abs(zero["error"]),
+        "gain_error_pct": 100 * (gain - 1),
+        "gain_error_abs_pct": 100 * abs(gain - 1),
+        "cint_pf": 1e12 * zero["cint"],
+    }
+    if len(claimed) == len(LINEARITY_INPUTS):
+        applied = np.array([result["input"] for result in results])
+        average = np.array([result["average"] for result in results])
+        slope, intercept = np.polyfit(applied, average, 1)
+        residual = average - (slope * applied + intercept)
+        out["linearity_pct"] = 100 * float(np.max(np.abs(residual))) / FS
+    return out
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure_average.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    supply = os.environ.get("SIGNOFF_VDD")
+    try:
+        results = measure(folder, float(supply) if supply else None)
+        values = figures(results)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"measure_average.py: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        print(f"# input {1e6 * result['claimed']:+.2f} uA: error {1e9 * result['error']:+.2f} nA, "
+              f"d high in {result['counts'][0]} and {result['counts'][1]} cycles")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
