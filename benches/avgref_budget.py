@@ -102,6 +102,18 @@ def budget(folder):
     }, {name: 100 * value / gain for name, value in devices.items()}
 
 
+def groups(devices):
+    """{group: sigma in %}: devices summed in quadrature over the digits of their paths.
+
+    The units of the stacked diode and of the copies then show as one line each
+    (xb.xnr01.xu1 and xb.xnr04.xu3 both in xb.xnr.xu).
+    """
+    totals = defaultdict(float)
+    for name, value in devices.items():
+        totals[re.sub(r"\d+", "", name)] += value ** 2
+    return {name: math.sqrt(total) for name, total in totals.items()}
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -114,7 +126,7 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+    for name, value in sorted(groups(devices).items(), key=lambda item: -item[1])[:8]:
         print(f"# {value:7.3f} %  {name}")
     return 0
 

@@ -99,3 +99,11 @@ def test_device_missing_from_one_state_fails(tmp_path):
     del sens["11"]["xb"]
     with pytest.raises(BudgetError):
         avgref_budget.budget(write_run(tmp_path, sens))
+
+
+def test_groups_add_units_in_quadrature():
+    devices = {"xb.xnr01.xu1": 0.3, "xb.xnr02.xu4": 0.4, "xb.xnr1": 0.2, "xr.xc1": 0.1, "xr.xc2": 0.1}
+    grouped = avgref_budget.groups(devices)
+    assert grouped["xb.xnr.xu"] == pytest.approx(0.5)
+    assert grouped["xb.xnr"] == pytest.approx(0.2)
+    assert grouped["xr.xc"] == pytest.approx(math.sqrt(0.02))

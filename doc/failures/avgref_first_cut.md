@@ -8,15 +8,15 @@ Six faults were met while bringing up zw_avgref on its block benches (benches/bl
 | up 0.27 % above down in both chop states, so chopping could not remove it | the feed paths had one switch and the sink paths two, and the drop reached the copies' drains | two switches in every path (and then the switches above the cascodes) |
 | 99 fC into sum for each pair of d edges at tt | with the switches above the cascodes an idle device's drain runs to its rail; the PMOS cascode (W=30 L=4) brought back about 0.1 pC on each turn-on | PMOS cascodes W=8 L=1: -30 fC at tt and ss_cold, -34 fC at ff_hot |
 | -30 to -34 fC for each pair of d edges, about 15 nA near zero input and a bow of about 0.1 % FS | each idle copy's drain and its cascode's gate charge were restored from sum on turn-on | see below: the idle side runs into VMID |
-| 3 sigma of Iref against the IBIAS pin current 2.1 to 3.0 % by sensitivities, 1.28 % worst in 10 samples at ss_cold | the IBIAS diode (W=8 L=4) dominates, and chopping cannot reach it because every copy shares it | see below: the diode and the copies as stacks of bias units |
+| 3 sigma of Iref against the IBIAS pin current 2.1 to 3.0 % by sensitivities, 1.28 % worst in 10 samples at ss_cold | the IBIAS diode (W=8 L=4) dominates, and chopping cannot reach it because every copy shares it | see below: the diode and the copies as stacks of bias units; 0.89 % at ss_cold is still above the 0.8 % that the plan gives Iref |
 
 ## The idle side runs into VMID
 
 The source and the sink now never stop. In each chop state the PMOS output and the NMOS sink each have two paths behind their cascodes, one to sum and one to VMID, and d picks which of the two goes to sum. Every node of the block then keeps its voltage whatever d does, within the few millivolts between sum and VMID, and a d edge only hands the current from one path to the other. The gates of the two paths of a side are mirror images, driven from d and db, so the break between them is the same at both edges and the charge of a pair of edges cancels.
 
-On the block bench a pair of d edges now leaves -1.0 fC at tt, against -30 fC before (`signoff sim benches/blocks/blocks.toml avgref --corner tt`). A single edge still shows about 52 fC, which is the 4 ns from the bench's d edge to the reference's switching and returns at the next edge.
+On the block bench a pair of d edges now leaves -1.0, -3.6 and -2.4 fC at tt, ss_cold and ff_hot, against -30 to -34 fC before (`signoff sim benches/blocks/blocks.toml avgref --corner tt,ss_cold,ff_hot`). A single edge still shows about 52 fC, which is the 4 ns from the bench's d edge to the reference's switching and returns at the next edge.
 
-The reference draws 25.0 uA from VDDA whatever d is: 12.5 uA in the feed and 12.5 uA in the PMOS output. The first cut drew 12.5 uA plus 12.5 uA for each cycle with d low, 18.8 uA at zero input and 23.75 uA at -10 uA, so the cost at the worst input is about 1.3 uA. The idle sink's current comes out of VMID, and VMID takes up to 12.5 uA either way, as much as the run load returns to it in run mode.
+The reference draws 25.0 uA from VDDA whatever d is (25.04, 25.01 and 25.07 uA at tt, ss_cold and ff_hot): 12.5 uA in the feed and 12.5 uA in the PMOS output. The first cut drew 12.5 uA plus 12.5 uA for each cycle with d low, 18.8 uA at zero input and 23.75 uA at -10 uA, so the cost at the worst input is about 1.3 uA. The idle sink's current comes out of VMID, and VMID takes up to 12.5 uA either way, as much as the run load returns to it in run mode.
 
 ## Stacks of bias units
 
