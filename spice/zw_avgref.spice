@@ -79,9 +79,9 @@ xsm m dm VMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * PMOS mirror at the PMOS unit's density (W=24 L=4 at 10 uA), cascoded by vcp
 * The diode closes through its cascode and switches, so diode and output drains sit alike.
 xp1 y1 g VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xq1 v1 vcp y1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq1 v1 vcp y1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xp2 y2 g VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xq2 v2 vcp y2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq2 v2 vcp y2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * PMOS switches
 xt1f v1 g1b j1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
