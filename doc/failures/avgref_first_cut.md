@@ -12,7 +12,7 @@ Six faults were met while bringing up zw_avgref on its block benches (benches/bl
 
 ## The idle side runs into VMID
 
-The source and the sink now never stop. In each chop state the PMOS output and the NMOS sink each have two paths behind their cascodes, one to sum and one to VMID, and d picks which of the two goes to sum. Every node of the block then keeps its voltage whatever d does, within the few millivolts between sum and VMID, and a d edge only hands the current from one path to the other. The gates of the two paths of a side are mirror images, driven from d and db, so the break between them is the same at both edges and the charge of a pair of edges cancels.
+The source and the sink now never stop. In each chop state the PMOS output and the NMOS sink each have two paths behind their cascodes, one to sum and one to VMID, and d picks which of the two goes to sum. Every node of the block then keeps its voltage whatever d does, within the few millivolts between sum and VMID, and a d edge only hands the current from one path to the other. The gates of the two paths of a side are mirror images, driven from d and db, so the break between them is the same at both edges and the charge of a pair of edges cancels. With no node moving, the PMOS cascodes went back to the mirror's density (W=30 L=4), which halved the up and down asymmetry left after chopping at ss_cold and cut it by a quarter at ff_hot.
 
 On the block bench a pair of d edges now leaves -1.0, -3.6 and -2.4 fC at tt, ss_cold and ff_hot, against -30 to -34 fC before (`signoff sim benches/blocks/blocks.toml avgref --corner tt,ss_cold,ff_hot`). A single edge still shows about 52 fC, which is the 4 ns from the bench's d edge to the reference's switching and returns at the next edge.
 
@@ -32,4 +32,6 @@ A stack of units does not carry what one unit carries at the same gate voltage. 
 
 The multiplier's gain moves by the same amount. The transfer bench at tt gives a function error of 2.71 % against 2.19 % with the single-unit diode (`signoff sim signoff/zarwatt.toml transfer --corner tt`, schematic), with the trim code unchanged at 31.
 
-By the sensitivity budget the 3 sigma of Iref against the IBIAS pin current is now 0.73 % at tt, 0.89 % at ss_cold and 0.62 % at ff_hot. The diode's units give 0.23 % of sigma at ss_cold, the copies' units 0.14 %, the diode's cascode (W=8 L=4) 0.11 % and the copies' cascodes 0.07 %. Ten samples at ss_cold (`signoff sim benches/blocks/blocks.toml avgref_dc --corner ss_cold --samples 10`) gave a gain error from -0.79 to +0.47 %.
+By the sensitivity budget the 3 sigma of Iref against the IBIAS pin current is now 0.73 % at tt, 0.89 % at ss_cold and 0.62 % at ff_hot. The diode's units give 0.23 % of sigma at ss_cold, the copies' units 0.14 %, the diode's cascode (W=8 L=4) 0.11 % and the copies' cascodes 0.07 %. Ten samples at ss_cold (`signoff sim benches/blocks/blocks.toml avgref_dc --corner ss_cold --samples 10`) gave a gain error from -0.80 to +0.47 %, a sigma of 0.37 %.
+
+The ss_cold figure is still above the 0.8 % that the plan gives Iref. Stacks of eight units (an 8 by 8 diode and 8 by 10 copies) would take the units' terms down by about half, to roughly 0.55 % at ss_cold by the same budget, for four times the gate area (about 7,200 um2 against 1,800 um2). The best stack of eight found, with the top two units on their own sources, puts a unit copy of vbn at +0.43, +1.23 and -0.19 % at tt, ss_cold and ff_hot, a wider spread than the stack of four. Cascodes built as stacks do not help, since they lift the diode's drain by 7 to 16 mV against the unit copies' and move the unit copies by up to 2 %.
