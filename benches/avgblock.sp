@@ -6,7 +6,12 @@
 * place of zw_logic. benches/measure_average.py turns the records into figures.
 
 .option method=gear
-.param points=3 iinv=0 records=32
+* Every input level in one transient, each level a gap cycle, record A (chop low), a gap cycle
+* and record B (chop high); charge balance needs no settling, so the gaps only keep the input
+* and chop edges out of the records. One operating point a run keeps the ten samples short.
+* records: 8 cycles, since a record whose count of d falls one short of its input's share reads
+* the reference's error over the record's length, Iref/100 over 8 cycles is 16 nA at full scale
+.param points=3 records=8 first=5u
 
 * supplies
 vdda vdda 0 {vdd}
@@ -24,7 +29,7 @@ rmid mid0 vmid 200
 cmid vmid 0 10p
 
 * core: input current into ocore, ammeter in series, output impedance to VMID
-iin 0 isrc {iinv}
+iin 0 isrc pwl(0 0)
 vin isrc ocore 0
 rout ocore vmid 15.6meg
 cout ocore vmid 76f
@@ -53,12 +58,13 @@ rclk clkr clk 200
 vcclk cclkr 0 pulse(0 {vddl} 0.5u 5n 5n 495n 1u)
 rcclk cclkr cmpclk 200
 
-* timeline: en at 1 us, hold released at 3 us, four cycles to settle, record A (chop low) of
-* 'records' cycles, chop high at the next rising edge, two cycles, record B (chop high)
-.param starta={7u} startb={(9+records)*1u} stop={(9+2*records)*1u}
-ven enl 0 pwl(0 0 1u 0 1.005u {vddl})
-vhold holdl 0 pwl(0 {vddl} 3.01u {vddl} 3.015u 0)
-vchop chopl 0 pwl(0 0 {starta+records*1u+2n} 0 {starta+records*1u+4n} {vddl})
+* timeline: en at 0.5 us, hold released at 1.5 us, the first level at 'first', after the loop
+* has settled into its limit cycle; a level is 2 (records + 1) cycles and chop toggles at each
+* record's gap cycle
+.param level={2*(records+1)*1u}
+ven enl 0 pwl(0 0 0.5u 0 0.505u {vddl})
+vhold holdl 0 pwl(0 {vddl} 1.51u {vddl} 1.515u 0)
+vchop chopl 0 pulse(0 {vddl} {first+(records+1)*1u+2n} 2n 2n {(records+1)*1u-2n} {level})
 ren enl enr 1k
 rhold holdl holdr 1k
 rchop chopl chopr 1k
@@ -82,9 +88,7 @@ xld vdda vddl 0 dr d db zw_lshift
 * the deck's parameters, read back in the control section through idle sources
 vpoints npoints 0 {points}
 vrecords nrecords 0 {records}
-vstarta nstarta 0 {starta*1e6}
-vstartb nstartb 0 {startb*1e6}
-vstop nstop 0 {stop*1e6}
+vfirst nfirst 0 {first*1e6}
 
 .control
 set num_threads=1
@@ -92,40 +96,52 @@ set wr_singlescale
 set wr_vecnames
 save v(vint) v(sum) v(dl) v(chopl) v(vdda) i(vin) i(vmb) i(vst) i(vrs)
 
+* Input levels, each stepped with a 20 ns ramp 2 ns after its level's first clock edge, and
 * the record frame for the post script: the rising clock edge that starts each record
-let vdd_corner = @vdda[dc]
 let record_cycles = @vrecords[dc]
-let period = 1u
-let edge_a = @vstarta[dc]*1u
-let edge_b = @vstartb[dc]*1u
-let stop = @vstop[dc]*1u + 150n
-print vdd_corner record_cycles period edge_a edge_b > avgblock_values.txt
-set stop = "$&stop"
-
-* inputs: three for offset and gain, nine over +-10 uA for linearity
+let first = @vfirst[dc]*1u
+let level = 2*(record_cycles + 1)*1u
 set inputs = ( 0 10u -10u )
 if @vpoints[dc] = 9
   set inputs = ( -10u -7.5u -5u -2.5u 0 2.5u 5u 7.5u 10u )
 end
-echo "record input" > avgblock_inputs.txt
+echo "record input edge chop" > avgblock_records.txt
 let n = 0
-foreach level $inputs
-  alterparam iinv = $level
-  reset
-  tran 5n $stop 0 20n
-  let vint = v(vint)
-  let vsum = v(sum)
-  let d = v(dl)
-  let chop = v(chopl)
-  let vdda_read = v(vdda)
-  let iin = i(vin)
-  let ibias = i(vmb)
-  let isteer = i(vst)
-  let iref = i(vrs)
-  set record = "$&n"
-  wrdata avgblock_{$record}.txt vint vsum d chop vdda_read iin ibias isteer iref
-  echo "$record $level" >> avgblock_inputs.txt
+let k = 0
+foreach value $inputs
+  if k = 0
+    set steps = ( 0 $value )
+  else
+    let rise = first + k*level + 2n
+    let top = rise + 20n
+    set steps = ( $steps $&rise $previous $&top $value )
+  end
+  set previous = $value
+  let edge_a = first + k*level + 1u
+  let edge_b = edge_a + (record_cycles + 1)*1u
+  echo "$&n $value $&edge_a 0" >> avgblock_records.txt
   let n = n + 1
+  echo "$&n $value $&edge_b 1" >> avgblock_records.txt
+  let n = n + 1
+  let k = k + 1
 end
+alter @iin[pwl] = [ $steps ]
+let stop = first + k*level + 150n
+let vdd_corner = @vdda[dc]
+let period = 1u
+print vdd_corner record_cycles period > avgblock_values.txt
+set stop = "$&stop"
+
+tran 5n $stop 0 20n
+let vint = v(vint)
+let vsum = v(sum)
+let d = v(dl)
+let chop = v(chopl)
+let vdda_read = v(vdda)
+let iin = i(vin)
+let ibias = i(vmb)
+let isteer = i(vst)
+let iref = i(vrs)
+wrdata avgblock.txt vint vsum d chop vdda_read iin ibias isteer iref
 .endc
 .end

@@ -40,7 +40,7 @@ xinput vdda 0 ibias vcn vbp vcp ix iy i1a i1b i2a i2b zw_input
 xcore vdda 0 ibias vcn vbp vcp i1a i1b i2a i2b ocore zw_core
 xdac vdda 0 ibias vcn vbp vcp low high low high low high low high low high high low low high ocore zw_trimdac
 xsteer vdda 0 ocore iout sense sum vmid cal calb avg avgb zw_steer
-xref vdda 0 ibias vcn vbp vcp sum refen refenb d db chop chopb zw_avgref
+xref vdda 0 ibias vcn vbp vcp sum vmid refen refenb d db chop chopb zw_avgref
 xpre vdda vddl 0 ibias vcn cal calb avg avgb sense vint vmid outp outm zw_preamp
 xlatch vddl 0 0 outp outm comp zw_latch
 ccomp comp 0 5f

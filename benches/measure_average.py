@@ -19,9 +19,10 @@ SUPPLY_TOLERANCE = 1e-3
 LOGIC_HIGH = 1.0
 LOGIC_MARGIN = 0.1
 CINT_RANGE = (20e-12, 100e-12)
-SENSE_INPUT = 2e-6
+SENSE_INPUT = 5e-6
 SWITCH_SEARCH = 100e-9
 REF_SETTLED = 5e-6
+SETTLED_SPAN = (0.2, 0.95)  # part of a cycle clear of the reference's switching
 BOUNDARY_LEAD = 20e-9
 
 
@@ -78,31 +79,34 @@ def load_values(path):
             raise MeasureError(f"{path.name}: not a value: {line.strip()}") from None
         if not equals or not math.isfinite(values[name.strip()]):
             raise MeasureError(f"{path.name}: not a value: {line.strip()}")
-    for name in ("vdd_corner", "record_cycles", "period", "edge_a", "edge_b"):
+    for name in ("vdd_corner", "record_cycles", "period"):
         if name not in values:
             raise MeasureError(f"{path.name}: no {name}")
     return values
 
 
-def load_inputs(path):
-    """Record number -> the input current that the deck applied."""
+def load_records(path):
+    """The deck's record frame: (record, input, edge, chop) in the order the deck ran them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name}: missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["record", "input"]:
-        raise MeasureError(f"{path.name}: no header 'record input'")
-    inputs = {}
+    if not lines or lines[0] != ["record", "input", "edge", "chop"]:
+        raise MeasureError(f"{path.name}: no header 'record input edge chop'")
+    records = []
     for words in lines[1:]:
-        if len(words) != 2:
+        if len(words) != 4:
             raise MeasureError(f"{path.name}: bad line {' '.join(words)}")
         try:
-            inputs[int(words[0])] = float(words[1])
+            number, level, edge, chop = int(words[0]), float(words[1]), float(words[2]), int(words[3])
         except ValueError:
             raise MeasureError(f"{path.name}: bad line {' '.join(words)}") from None
-    if not inputs:
+        if chop not in (0, 1) or not all(math.isfinite(value) for value in (level, edge)):
+            raise MeasureError(f"{path.name}: bad line {' '.join(words)}")
+        records.append((number, level, edge, chop))
+    if not records:
         raise MeasureError(f"{path.name}: no records")
-    return inputs
+    return records
 
 
 # Charge balance
@@ -151,9 +155,11 @@ def cint_from_charge(table, start, stop):
 
 
 def switching_delay(table, edge, cycles, period):
-    """Median delay from a rising clock edge to the zero crossing of the reference's current.
+    """Median delay from a rising clock edge to the zero crossing of the reference's current,
+    over cycles clock edges from edge.
 
-    The record's boundaries sit before the edge, so the count is corrected by this delay.
+    The records' boundaries sit before the edge, so each count is corrected by this delay. It is
+    taken over the whole run, since near full scale a short record may hold no switching.
     """
     delays = []
     for k in range(cycles + 1):
@@ -166,38 +172,77 @@ def switching_delay(table, edge, cycles, period):
             i = flips[0]
             delays.append(times[i] - current[i] * (times[i + 1] - times[i]) / (current[i + 1] - current[i]) - time)
     if not delays:
-        raise MeasureError(f"the reference never switches in the record from {edge:.4g} s")
+        raise MeasureError(f"the reference never switches in the run from {edge:.4g} s")
     return float(np.median(delays))
 
 
-def record_average(table, edge, cycles, period):
-    """Average input over cycles clock periods from the rising clock edge at edge.
+def record_times(table, edge, cycles, period, delay):
+    """Cycles' d and the time with the reference up and down in the record of cycles periods from
+    the rising clock edge at edge.
 
     The record runs from BOUNDARY_LEAD before that edge, where every current has settled. d is
     read at the middle of each cycle, and each cycle's d acts from the reference's switching
     after its edge, so the record also holds lead plus that delay of the cycle before it and
-    misses as much of its last cycle. The integrator inverts: charge into sum lowers vint, so the
-    charge left on Cint is Cint times the rise of (vsum - vint).
+    misses as much of its last cycle.
     """
-    delay = switching_delay(table, edge, cycles, period)
-    start = edge - BOUNDARY_LEAD
-    stop = start + cycles * period
-
     def d_at(time):
         return logic_level(at(table, "d", time), "d", time)
 
     d = [d_at(edge + (k + 0.5) * period) for k in range(cycles)]
     before = d_at(edge - 0.5 * period)
     count = sum(d)
-    # reference charge into sum in units of Iref: d high takes Iref out
-    share = period * (cycles - 2 * count) + (BOUNDARY_LEAD + delay) * ((1 - 2 * before) - (1 - 2 * d[-1]))
+    boundary = BOUNDARY_LEAD + delay
+    up = period * (cycles - count) + boundary * ((1 - before) - (1 - d[-1]))
+    down = period * count + boundary * (before - d[-1])
+    return d, up, down
+
+
+def reference_currents(table, frame, cycles, period):
+    """Settled reference current into sum with d low (up) and out of it with d high (down) in each
+    chop state, the mean over the SETTLED_SPAN of every record cycle of that state."""
+    currents = {0: {0: [], 1: []}, 1: {0: [], 1: []}}
+    for _, _, edge, chop in frame:
+        for k in range(cycles):
+            begin = edge + k * period
+            d = logic_level(at(table, "d", begin + 0.5 * period), "d", begin + 0.5 * period)
+            current = time_mean(table, "iref", begin + SETTLED_SPAN[0] * period, begin + SETTLED_SPAN[1] * period)
+            currents[chop][d].append(current if d == 0 else -current)
+    out = {}
+    for chop, sides in currents.items():
+        for d, values in sides.items():
+            if not values:
+                raise MeasureError(f"no record cycle with d {'high' if d else 'low'} and chop {'high' if chop else 'low'}")
+            if min(values) <= 0:
+                raise MeasureError(f"the reference runs the wrong way with d {'high' if d else 'low'} and chop "
+                                   f"{'high' if chop else 'low'}")
+        out[chop] = (float(np.mean(sides[0])), float(np.mean(sides[1])))
+    return out
+
+
+def record_average(table, edge, cycles, period, delay, up, down):
+    """Charge balance of one record, and the average that a long window reports in its chop state.
+
+    The integrator inverts: charge into sum lowers vint, so the charge left on Cint is Cint times
+    the rise of (vsum - vint). Less the reference's charge at its settled currents up and down,
+    that gives the mean current that the loop saw from all else (seen): the input, leakage and
+    the reference's edges. A long window in this chop state holds d high in the share p of
+    cycles that balances it, seen + up (1 - p) - down p = 0, and the logic reports
+    Iref (2 p - 1), Iref being 1.25 times the IBIAS pin current. A count over a short record
+    would instead hold a fraction of a cycle of the reference's error up and down.
+    """
+    start = edge - BOUNDARY_LEAD
+    stop = start + cycles * period
+    d, time_up, time_down = record_times(table, edge, cycles, period, delay)
     cint = cint_from_charge(table, start, stop)
     left = (at(table, "vsum", stop) - at(table, "vint", stop)) - (at(table, "vsum", start) - at(table, "vint", start))
+    seen = (cint * left - up * time_up + down * time_down) / (cycles * period)
     ibias = time_mean(table, "ibias", start, stop)
     iref = IREF_RATIO * ibias
+    share = (seen + up) / (up + down)
     return {
-        "average": (cint * left - iref * share) / (cycles * period),
-        "count": count,
+        "average": iref * (2 * share - 1),
+        "seen": seen,
+        "count": sum(d),
         "cint": cint,
         "delay": delay,
         "ibias": ibias,
@@ -217,16 +262,14 @@ def check_record(record, claimed, supply, chop):
         raise MeasureError(f"VDDA read back as {record['supply']:.5g} V, the corner has {supply:.5g} V")
     if any(state != chop for state in record["chop"]):
         raise MeasureError(f"chop is not {'high' if chop else 'low'} through the record")
-    # d high takes Iref out of sum, so a positive input needs d high in more than half the cycles
-    if abs(claimed) >= SENSE_INPUT and (2 * record["count"] - len(record["chop"])) * claimed <= 0:
-        raise MeasureError(f"d high in {record['count']} of {len(record['chop'])} cycles at {claimed:.3g} A: d has the wrong sense")
 
 
 def measure(folder, supply=None):
     """Per input: read-back input, chopped average and error. Returns a list of dicts."""
     folder = Path(folder)
     values = load_values(folder / "avgblock_values.txt")
-    inputs = load_inputs(folder / "avgblock_inputs.txt")
+    frame = load_records(folder / "avgblock_records.txt")
+    table = load_record(folder / "avgblock.txt")
     if supply is None:
         supply = values["vdd_corner"]
     elif abs(values["vdd_corner"] - supply) > SUPPLY_TOLERANCE:
@@ -234,19 +277,33 @@ def measure(folder, supply=None):
     cycles = int(round(values["record_cycles"]))
     if cycles < 1 or cycles != values["record_cycles"]:
         raise MeasureError(f"record_cycles is {values['record_cycles']}")
+    period = values["period"]
+    first = min(edge for _, _, edge, _ in frame)
+    last = max(edge for _, _, edge, _ in frame)
+    delay = switching_delay(table, first, int(round((last - first) / period)) + cycles - 1, period)
+    currents = reference_currents(table, frame, cycles, period)
+    levels = {}
+    for number, claimed, edge, chop in frame:
+        record = record_average(table, edge, cycles, period, delay, *currents[chop])
+        check_record(record, claimed, supply, chop)
+        levels.setdefault(claimed, {})
+        if chop in levels[claimed]:
+            raise MeasureError(f"two records at {claimed:.3g} A with chop {'high' if chop else 'low'}")
+        levels[claimed][chop] = record
     results = []
-    for number, claimed in sorted(inputs.items()):
-        table = load_record(folder / f"avgblock_{number}.txt")
-        records = []
-        for edge, chop in ((values["edge_a"], 0), (values["edge_b"], 1)):
-            record = record_average(table, edge, cycles, values["period"])
-            check_record(record, claimed, supply, chop)
-            records.append(record)
-        average = sum(record["average"] for record in records) / 2
-        applied = sum(record["input"] for record in records) / 2
+    for claimed, records in levels.items():
+        if set(records) != {0, 1}:
+            raise MeasureError(f"the input {claimed:.3g} A has no record with chop {'high' if 0 in records else 'low'}")
+        # d high takes Iref out of sum, so a positive input needs d high in more than half the cycles
+        count = records[0]["count"] + records[1]["count"]
+        if abs(claimed) >= SENSE_INPUT and (2 * count - 2 * cycles) * claimed <= 0:
+            raise MeasureError(f"d high in {count} of {2 * cycles} cycles at {claimed:.3g} A: d has the wrong sense")
+        average = (records[0]["average"] + records[1]["average"]) / 2
+        applied = (records[0]["input"] + records[1]["input"]) / 2
         results.append({"claimed": claimed, "input": applied, "average": average, "error": average - applied,
-                        "cint": records[0]["cint"], "counts": [record["count"] for record in records]})
-    return results
+                        "cint": records[0]["cint"], "counts": [records[0]["count"], records[1]["count"]],
+                        "currents": currents})
+    return sorted(results, key=lambda result: result["claimed"])
 
 
 def pick(results, level):
@@ -298,6 +355,8 @@ def main(argv):
     except (MeasureError, OSError, ValueError) as error:
         print(f"measure_average.py: {error}", file=sys.stderr)
         return 1
+    for chop, (up, down) in results[0]["currents"].items():
+        print(f"# chop {'high' if chop else 'low'}: reference {1e6 * up:.4f} uA up, {1e6 * down:.4f} uA down")
     for result in results:
         print(f"# input {1e6 * result['claimed']:+.2f} uA: error {1e9 * result['error']:+.2f} nA, "
               f"d high in {result['counts'][0]} and {result['counts'][1]} cycles")

@@ -322,13 +322,14 @@ def whole(header, netlist, root):
 # Averaging blocks, controls at VDDA level as the level shifters give them
 AVERAGE_REFERENCE = """* zarwatt model: Iref into sum in each state (chop, d), sum held at VMID
 @top@@bias@vsum sum 0 {vdd/2}
+vmid vmid 0 {vdd/2}
 ven en 0 {vdd}
 venb enb 0 0
 vd d 0 0
 vdb db 0 {vdd}
 vch chop 0 0
 vchb chopb 0 {vdd}
-xr vdda 0 vbn vcn vbp vcp sum en enb d db chop chopb zw_avgref
+xr vdda 0 vbn vcn vbp vcp sum vmid en enb d db chop chopb zw_avgref
 .control
 op
 let rail = v(vdda)
@@ -358,7 +359,7 @@ vavgb avgb 0 0
 vhold hold 0 0
 vholdb holdb 0 {vdd}
 xi vdda 0 vbn vcn vbp vcp vmid sum vint avg avgb hold holdb zw_avgint
-xr vdda 0 vbn vcn vbp vcp sum 0 vdda 0 vdda 0 vdda zw_avgref
+xr vdda 0 vbn vcn vbp vcp sum vmid 0 vdda 0 vdda 0 vdda zw_avgref
 xin vdda 0 vbn vcn vbp vcp ix iy i1a i1b i2a i2b zw_input
 iix 0 ix 0
 iiy 0 iy 0
