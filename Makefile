@@ -74,6 +74,17 @@ cal-stats: venv layout
 	$(SIM) model_calibration --corner tt,ss_cold,ff_hot -j 2 --out build/cal
 	python3 model/records.py calibration doc/model_calibration.png $(CAL_RUNS) | tee build/cal_stats.txt
 
+# averaging records of the model at tt: window error against DC input, real power against phase,
+# energy over 100 windows and overload bursts, from the blocks of one model_average run
+.PHONY: avg-records
+AVG_RUN := build/model_average_tt/spec/model_average/tt
+
+avg-records: venv layout
+	mkdir -p build
+	$(SIM) model_average --corner tt --out build/model_average_tt
+	python3 model/records.py averaging $(AVG_RUN) doc/model_averaging.png > build/avg_records.txt
+	cat build/avg_records.txt
+
 # crossing corners of the specification, run once outside CI, recorded in doc/crossings.md
 # Two ngspice processes at once, no mismatch samples; a failed run shows in build/cross_BENCH.txt
 CROSS := signoff sim benches/crossings.toml

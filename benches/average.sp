@@ -13,10 +13,11 @@ rrst rstd rst_n 500
 * output latch from a known state: a failed operating point leaves it metastable
 .ic v(xdut.xanalog.xlatch.q)=0
 
-* MODE high at 21.5 us, after the run-mode points; WIN 0
+* MODE high at 21.5 us, after the run-mode points; WIN 1, so that chop stays low to the end
+* (a window of 1024 cycles chops after 512) and every record sees one chop state
 vmode moded 0 pwl(0 0 21.5u 0 21.502u {vddl})
 vwin1 win1d 0 0
-vwin0 win0d 0 0
+vwin0 win0d 0 {vddl}
 rmode moded mode 500
 rwin1 win1d win1 500
 rwin0 win0d win0 500
@@ -54,9 +55,10 @@ rcref cref 0 1e15
 set wr_singlescale
 set wr_vecnames
 * Inputs: zero through calibration; run mode at zero and the four full-scale points, 1.5 us
-* each from 14 us; averaging from 24 us, 14 cycles a point in the same order.
-alter @iix[pwl] = [ 0 0 15.5u 0 15.52u 10u 18.5u 10u 18.52u -10u 21.5u -10u 21.52u 0 38u 0 38.02u 10u 66u 10u 66.02u -10u ]
-alter @iiy[pwl] = [ 0 0 15.5u 0 15.52u 10u 17u 10u 17.02u -10u 18.5u -10u 18.52u 10u 20u 10u 20.02u -10u 21.5u -10u 21.52u 0 38u 0 38.02u 10u 52u 10u 52.02u -10u 66u -10u 66.02u 10u 80u 10u 80.02u -10u ]
+* each from 14 us; averaging from 24 us, 38 cycles a point in the same order: three to settle,
+* a record of 32 or more that ends on the d value it starts with, and a cycle to spare.
+alter @iix[pwl] = [ 0 0 15.5u 0 15.52u 10u 18.5u 10u 18.52u -10u 21.5u -10u 21.52u 0 62u 0 62.02u 10u 138u 10u 138.02u -10u ]
+alter @iiy[pwl] = [ 0 0 15.5u 0 15.52u 10u 17u 10u 17.02u -10u 18.5u -10u 18.52u 10u 20u 10u 20.02u -10u 21.5u -10u 21.52u 0 62u 0 62.02u 10u 100u 10u 100.02u -10u 138u -10u 138.02u 10u 176u 10u 176.02u -10u ]
 save i(vmeas) i(vmx) i(vmy) i(vmb) i(vdda) i(vddl) v(vdda) v(vddl) v(vmid) v(done) v(mode)
 + v(xdut.d) v(xdut.avg) v(xdut.hold) v(xdut.chop) v(xdut.xanalog.vint) v(xdut.xanalog.sum) v(cref)
 + v(xdut.cmp_clk) v(xdut.comp) v(xdut.xanalog.outp) v(xdut.xanalog.outm)
@@ -64,7 +66,7 @@ save i(vmeas) i(vmx) i(vmy) i(vmb) i(vdda) i(vddl) v(vdda) v(vddl) v(vmid) v(don
 + v(xdut.xanalog.xlatch.tail) v(xdut.xanalog.xlatch.di1) v(xdut.xanalog.xlatch.di2)
 + v(xdut.xanalog.xlatch.a1) v(xdut.xanalog.xlatch.a2) v(xdut.xanalog.xlatch.b1) v(xdut.xanalog.xlatch.b2)
 + v(xdut.xanalog.xlatch.q) v(xdut.xanalog.xlatch.qb)
-tran 10n 94.5u 0 10n
+tran 10n 214.5u 0 10n
 
 * 1.8 V device stress in averaging mode: widest spread among the latch's nets after MODE rises
 let hi = v(vddl)

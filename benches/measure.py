@@ -527,13 +527,14 @@ IREF_RATIO = 1.25
 AVERAGE_PHASE = 0.25      # d and vint read a quarter into each cycle, clear of the edges and the clock
 AVERAGE_POINTS = ((0.0, 0.0), (FS, FS), (FS, -FS), (-FS, FS), (-FS, -FS))
 AVERAGE_RUN_WINDOWS = ((15.0e-6, 15.5e-6), (16.5e-6, 17.0e-6), (18.0e-6, 18.5e-6), (19.5e-6, 20.0e-6), (21.0e-6, 21.5e-6))
-AVERAGE_FIRST_CYCLE = 24  # averaging segments of 14 cycles from here, one a point
-AVERAGE_SEGMENT = 14
+AVERAGE_FIRST_CYCLE = 24  # averaging segments of 38 cycles from here, one a point
+AVERAGE_SEGMENT = 38
 AVERAGE_SETTLE = 3
-AVERAGE_CYCLES = 8
+AVERAGE_CYCLES = 32
 AVERAGE_INPUT_TOLERANCE = 0.01
 AVERAGE_DONE_BY = 14e-6
 AVERAGE_CINT_SPAN = (2e-6, 90e-6)
+AVERAGE_SUPPLY_TOLERANCE = 1e-3  # V, VDDA read back against the corner's
 
 
 def charge_balance(time, d, vint, start, least, last, up, down, cint, phase=AVERAGE_PHASE):
@@ -602,6 +603,12 @@ def average(folder):
                                f"{stop * 1e6:g} us, not {wanted * 1e6:.4f} uA")
         return read
 
+    corner = os.environ.get("SIGNOFF_VDD")
+    if corner is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    supply = time_mean(time, table["vdda_v"], AVERAGE_RUN_WINDOWS[0][0], time[-1])
+    if abs(supply - float(corner)) > AVERAGE_SUPPLY_TOLERANCE:
+        raise MeasureError(f"average.txt: VDDA reads {supply:.4g} V, not the corner's {float(corner):.4g} V")
     if not level("done_level", AVERAGE_DONE_BY):
         raise MeasureError(f"average.txt: DONE is not high by {AVERAGE_DONE_BY * 1e6:g} us")
     ibias = readback("ibias", IB, AVERAGE_RUN_WINDOWS[0][0], time[-1])
@@ -624,7 +631,8 @@ def average(folder):
         iout = time_mean(time, table["iout"], run_start, run_stop)
 
         first = AVERAGE_FIRST_CYCLE + index * AVERAGE_SEGMENT + AVERAGE_SETTLE
-        last = AVERAGE_FIRST_CYCLE + (index + 1) * AVERAGE_SEGMENT
+        # the segment's last cycle is read a quarter into the next segment's input
+        last = AVERAGE_FIRST_CYCLE + (index + 1) * AVERAGE_SEGMENT - 1
         begin = majority_start(time, table["d_level"], first, last - AVERAGE_CYCLES)
         mean, cycles, count = charge_balance(time, table["d_level"], table["vint"], begin, AVERAGE_CYCLES, last,
                                              iref, iref, cint)
@@ -642,7 +650,7 @@ def average(folder):
         figures[f"cycles_{index}"] = cycles
     figures["avg_error_pct"] = max(errors)
     figures["avg_power_mw"] = max(powers) * 1e3
-    figures["vdda_v"] = time_mean(time, table["vdda_v"], AVERAGE_RUN_WINDOWS[0][0], time[-1])
+    figures["vdda_v"] = supply
     return figures
 
 

@@ -313,6 +313,13 @@ def run_average(folder, header, netlist, corner):
             errors.append(read - ideal)
             averager_errors.append(read - product)
 
+    fit.dump(folder / "model_parameters.json", corner, core, stage, dac, {
+        "trim_code": code,
+        "averaging": {"up": list(reference.up), "down": list(reference.down), "cint": integrator.cint,
+                      "leak": integrator.leak, "low": integrator.low, "high": integrator.high,
+                      "threshold": loop.threshold},
+    })
+
     iref = (sum(reference.up) + sum(reference.down)) / 4
     figures = {
         "iref_ratio": iref / IB,

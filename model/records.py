@@ -4,9 +4,11 @@ Usage:
   records.py thd RUN_FOLDER PNG                 THD against Iy amplitude at Ix = 10 uA
   records.py grid RUN_FOLDER PNG                model and transistor deviation over the 11 x 11 grid
   records.py calibration PNG RUN_FOLDER ...     10,000 offset draws through the start-up search, per corner
+  records.py averaging RUN_FOLDER PNG           averaging: window error, real power, energy, bursts
 
-RUN_FOLDER is the folder of one corner's run of the model bench (model_parameters.json) or of
-model_calibration (calibration_parameters.json).
+RUN_FOLDER is the folder of one corner's run of the model bench (model_parameters.json), of
+model_calibration (calibration_parameters.json) or of model_average (model_parameters.json with
+the averaging loop's parameters).
 """
 
 import json
@@ -17,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import averaging  # noqa: E402
 import fit  # noqa: E402
 from calibration import BITS, RESET_CODE, TrimDac, calibrate, draws  # noqa: E402
 from fit import FitError, measure  # noqa: E402
@@ -28,6 +31,17 @@ DRAWS = 10_000
 SEED = 20_250
 OFFSET_LIMIT = 150e-9
 NOISE_LOW = 1e3
+# averaging records
+DC_SPAN = 12.5e-6
+DC_STEP = 0.25e-6
+FINE_SPAN = 0.2e-6
+FINE_STEP = 2e-9
+PHASES = np.arange(0, 91, 10)
+FREQUENCIES = (1e3, 10e3, 100e3)
+ENERGY_WINDOWS = 100
+ENERGY_FREQUENCY = 10e3
+ENERGY_PHASE = 30.0
+BURSTS = ((20e-6, 10), (20e-6, 33), (20e-6, 100), (20e-6, 300), (-20e-6, 100), (12e-6, 100))
 
 
 class RecordError(Exception):
@@ -109,6 +123,135 @@ def grid_record(folder, png):
     figure.savefig(png)
     print(f"{corner}: nonlinearity {figures['nonlinearity_pct']:.3f} % whole circuit, "
           f"{np.abs(modelled - k_model * product).max() / (k_model * FS) * 100:.3f} % model")
+
+
+def loop_from(folder):
+    """The multiplier model, its trim code and the averaging loop of a model_average run."""
+    corner, model, code = model_from(folder)
+    data = json.loads((Path(folder) / "model_parameters.json").read_text())
+    if "averaging" not in data:
+        raise RecordError(f"{folder}: model_parameters.json has no averaging loop; is it a model_average run?")
+    try:
+        parameters = data["averaging"]
+        integrator = averaging.Integrator(cint=float(parameters["cint"]), leak=float(parameters["leak"]),
+                                          low=float(parameters["low"]), high=float(parameters["high"]))
+        reference = averaging.Reference(up=tuple(map(float, parameters["up"])),
+                                        down=tuple(map(float, parameters["down"])))
+        loop = averaging.Loop(integrator, reference, float(parameters["threshold"]))
+    except (KeyError, TypeError, ValueError, averaging.AveragingError) as error:
+        raise RecordError(f"{folder}: averaging parameters: {error}") from None
+    return corner, model, code, loop
+
+
+def window_error(loop, current, win=0):
+    """AVG of the second window at a DC input against the input (A), and that window's OVER."""
+    length = averaging.window_length(win)
+    # a third window's input, since a window with OVER costs a cycle of clearing after it
+    windows, _ = loop.run(np.full(6 * length, current), win)
+    if len(windows) < 2:
+        raise RecordError(f"{len(windows)} windows at {current * 1e6:+.3f} uA")
+    return windows[1].current - current, windows[1].over
+
+
+def averaging_record(folder, png):
+    corner, model, code, loop = loop_from(folder)
+    lsb = averaging.IREF / averaging.AVG_FULL * 128  # one count of a 256-cycle window
+
+    coarse = np.round(np.arange(-DC_SPAN, DC_SPAN + DC_STEP / 2, DC_STEP), 12)
+    fine = np.round(np.arange(-FINE_SPAN, FINE_SPAN + FINE_STEP / 2, FINE_STEP), 12)
+    dc = [(level, *window_error(loop, level)) for level in coarse]
+    near_zero = [(level, *window_error(loop, level)) for level in fine]
+    inside = [error for level, error, over in dc if abs(level) <= 10e-6]
+    print(f"Averaging records, model at {corner}, WIN 0 unless stated")
+    print()
+    print("| Record | Figure |")
+    print("|---|---|")
+    print(f"| window error, DC input within +-10 uA, {np.sum(np.abs(coarse) <= 10e-6)} inputs | "
+          f"{max(inside) * 1e9:+.1f} to {min(inside) * 1e9:+.1f} nA; one count is {lsb * 1e9:.1f} nA |")
+    beyond = [(level, error, over) for level, error, over in dc if abs(level) > 10e-6]
+    flagged = [level for level, _, over in beyond if over]
+    print(f"| window error, 10 to 12.5 uA either way, {len(beyond)} inputs | largest "
+          f"{max(abs(error) for _, error, _ in beyond) * 1e9:.1f} nA; OVER at "
+          f"{', '.join(f'{level * 1e6:+.2f}' for level in flagged) or 'none'} uA |")
+    errors = np.array([error for _, error, _ in near_zero])
+    print(f"| window error, fine sweep over +-{FINE_SPAN * 1e9:.0f} nA in {FINE_STEP * 1e9:.0f} nA steps | "
+          f"{errors.min() * 1e9:+.1f} to {errors.max() * 1e9:+.1f} nA; largest run of inputs read as one AVG: "
+          f"{longest_flat(near_zero) * 1e9:.0f} nA |")
+
+    rows = []
+    for frequency in FREQUENCIES:
+        for phase in PHASES:
+            read, ideal, product = averaging.real_power(model, code, frequency, phase, loop)
+            rows.append((frequency, phase, read, ideal, product))
+    worst = max(rows, key=lambda row: abs(row[2] - row[3]))
+    averager = max(rows, key=lambda row: abs(row[2] - row[4]))
+    print(f"| real power, 10 uA peaks, {len(FREQUENCIES)} frequencies x {len(PHASES)} phases, WIN 1 | worst against "
+          f"5 cos(phase) uA {(worst[2] - worst[3]) * 1e9:+.1f} nA at {worst[0] / 1e3:g} kHz, {worst[1]:g} deg; against "
+          f"the window's mean product {(averager[2] - averager[4]) * 1e9:+.1f} nA |")
+
+    total, reported, windows = energy_record(model, code, loop)
+    print(f"| energy, {ENERGY_WINDOWS} consecutive windows of {ENERGY_FREQUENCY / 1e3:g} kHz at {ENERGY_PHASE:g} deg | "
+          f"input {total * 1e12:.2f} pC, windows {reported * 1e12:.2f} pC, difference "
+          f"{(reported - total) * 1e12:+.3f} pC = {(reported - total) / (averaging.IREF * averaging.PERIOD):+.2f} Iref T |")
+
+    for burst, cycles in BURSTS:
+        over, next_current = averaging.overload(loop, burst, cycles, 2)
+        print(f"| burst of {burst * 1e6:+g} uA for {cycles} cycles at zero input, WIN 2 | OVER {int(over)}, next window "
+              f"{next_current * 1e9:+.1f} nA |")
+
+    plt = pyplot()
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    left.plot(coarse * 1e6, [error * 1e9 for _, error, _ in dc], "o-", markersize=2.5)
+    left.axvspan(-12.5, -10, color="grey", alpha=0.15)
+    left.axvspan(10, 12.5, color="grey", alpha=0.15)
+    left.set_xlabel("DC input (uA)")
+    left.set_ylabel("window error (nA)")
+    left.set_title(f"Window against DC input, WIN 0, {corner}", fontsize=9)
+    left.grid(alpha=0.3)
+    for frequency in FREQUENCIES:
+        mine = [row for row in rows if row[0] == frequency]
+        right.plot([row[1] for row in mine], [row[2] * 1e6 for row in mine], "o-", markersize=3,
+                   label=f"{frequency / 1e3:g} kHz")
+    right.plot(PHASES, 5 * np.cos(np.radians(PHASES)), "k--", linewidth=0.8, label="5 cos(phase)")
+    right.set_xlabel("phase of Iy against Ix (deg)")
+    right.set_ylabel("AVG (uA)")
+    right.set_title("Real power, 10 uA peaks, one 1024-cycle window", fontsize=9)
+    right.legend(fontsize=7)
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def longest_flat(record):
+    """Widest span of inputs (A) in a sweep that all read the same AVG: a dead zone."""
+    widest, start = 0.0, 0
+    reads = [level + error for level, error, _ in record]
+    for k in range(1, len(record) + 1):
+        if k == len(record) or abs(reads[k] - reads[start]) > 1e-15:
+            widest = max(widest, record[k - 1][0] - record[start][0])
+            start = k
+    return widest
+
+
+def energy_record(model, code, loop):
+    """Charge of the input and of the windows' AVG over ENERGY_WINDOWS consecutive 256-cycle windows (C)."""
+    length = averaging.window_length(0)
+    cycles = (ENERGY_WINDOWS + 1) * length
+    w = 2 * np.pi * ENERGY_FREQUENCY
+    phase = np.radians(ENERGY_PHASE)
+
+    def product(t):
+        return model.output(10e-6 * np.sin(w * t), 10e-6 * np.sin(w * t + phase), code)
+
+    current = averaging.half_cycle_means(product, cycles)
+    windows, _ = loop.run(current, win=0)
+    if len(windows) < ENERGY_WINDOWS + 1:
+        raise RecordError(f"energy record: {len(windows)} windows")
+    # the first window starts the loop from rest; count from the second
+    span = current[2 * length:2 * (ENERGY_WINDOWS + 1) * length]
+    total = float(span.sum() * averaging.PERIOD / 2)
+    reported = float(sum(window.current for window in windows[1:ENERGY_WINDOWS + 1]) * length * averaging.PERIOD)
+    return total, reported, windows
 
 
 def calibration_parameters(folder):
@@ -195,10 +338,12 @@ def main(argv):
             grid_record(argv[2], argv[3])
         elif len(argv) >= 4 and argv[1] == "calibration":
             calibration_record(argv[2], argv[3:])
+        elif len(argv) == 4 and argv[1] == "averaging":
+            averaging_record(argv[2], argv[3])
         else:
             print(__doc__.split("\n\n")[1], file=sys.stderr)
             return 1
-    except (RecordError, FitError, measure.MeasureError, OSError) as error:
+    except (RecordError, FitError, measure.MeasureError, averaging.AveragingError, OSError) as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,9 +16,14 @@ import measure  # noqa: E402
 UA = 1e-6
 CINT = 56e-12
 STEP = 10e-9
-STOP = 94.5e-6
+STOP = 214.5e-6
 COLUMNS = ("time", "ix", "iy", "ibias", "iout", "ivdda", "ivddl", "vdda_v", "vddl_v", "done_level", "mode_level",
            "avg_level", "hold_level", "d_level", "chop_level", "vint", "vsum", "vcref")
+
+
+@pytest.fixture(autouse=True)
+def corner_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
 
 
 def written_record(path, averaged_error=(0, 0, 0, 0, 0), swap=False, run_iy=None, vddl=1.8):
@@ -94,6 +99,16 @@ def test_a_swapped_d_reads_far_off(tmp_path):
 def test_an_input_not_applied_fails(tmp_path):
     written_record(tmp_path, run_iy=0.0)
     with pytest.raises(measure.MeasureError, match="iy reads"):
+        measure.average(tmp_path)
+
+
+def test_a_supply_not_the_corners_fails(tmp_path, monkeypatch):
+    written_record(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    with pytest.raises(measure.MeasureError, match="VDDA reads"):
+        measure.average(tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_VDD"):
         measure.average(tmp_path)
 
 

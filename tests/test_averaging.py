@@ -232,3 +232,36 @@ def test_burst_drives_vint_against_its_sign_and_recovers():
 def test_burst_stops_at_the_clamp():
     extreme, _ = averaging.burst_recovery(Loop(Integrator(63e-12, low=-0.9, high=0.9)), burst=20 * UA)
     assert extreme == -0.9
+
+
+# Averaging records (model/records.py)
+
+import records  # noqa: E402
+
+
+def test_window_error_reads_a_known_input_within_a_count():
+    for current in (3.3 * UA, -7.1 * UA):
+        error, over = records.window_error(ideal_loop(), current)
+        assert abs(error) <= 1.5 * LSB[0]
+        assert not over
+
+
+def test_window_error_flags_an_input_beyond_iref():
+    error, over = records.window_error(ideal_loop(), 13 * UA)
+    assert over
+    assert error == pytest.approx(IREF - 13 * UA, abs=LSB[0])
+
+
+def test_longest_flat_finds_the_widest_dead_zone_in_either_place():
+    # reads: two inputs share 0, then four share 5 nA; and the reverse order
+    sweep = [(0.0, 0.0, False), (2e-9, -2e-9, False), (4e-9, 1e-9, False), (6e-9, -1e-9, False),
+             (8e-9, -3e-9, False), (10e-9, -5e-9, False)]
+    assert records.longest_flat(sweep) == pytest.approx(6e-9)
+    flipped = [(-level, -error, over) for level, error, over in reversed(sweep)]
+    assert records.longest_flat(flipped) == pytest.approx(6e-9)
+    assert records.longest_flat([(0.0, 0.0, False), (2e-9, 0.0, False)]) == 0.0
+
+
+def test_loop_from_refuses_a_run_without_the_averaging_loop(tmp_path):
+    with pytest.raises(records.FitError, match="missing"):
+        records.loop_from(tmp_path)

@@ -124,19 +124,40 @@ The bench `model_average_record` (`python3 model/bench.py average_record`, tt) r
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Iref against IB, mean of the four states | 1.2516 | 1.2530 | 1.2508 |
-| up less down, worst chop state (% of Iref) | 0.13 | 0.02 | 0.25 |
-| Cint (pF) | 56.32 | 63.08 | 49.90 |
+| Iref against IB, mean of the four states | 1.2513 | 1.2506 | 1.2525 |
+| up less down, worst chop state (% of Iref) | 0.09 | 0.01 | 0.20 |
+| Cint (pF) | 63.23 | 70.80 | 56.03 |
 | leakage (pS) | 0.39 | 0.39 | 0.55 |
 | clamps of vint from VMID (V) | +-1.65 | +-1.50 | +-1.80 |
-| threshold, vint from VMID (mV) | -0.12 | -0.08 | -0.24 |
+| threshold, vint from VMID (mV) | -0.33 | -0.21 | -0.59 |
 | avg_overload_flag: OVER in the window of the burst | 1 | 1 | 1 |
-| avg_overload: AVG of the next window, WIN 2 (nA) | 6.1 | 0.0 | 18.3 |
-| real power, worst of 1, 10, 100 kHz and 0 to 90 deg against 5 cos(phase) uA (nA) | 88 | 211 | 190 |
-| the same against the window's mean of the model's own product (nA) | 19 | 30 | 30 |
-| avg_model_agreement: record against the model, tt (% of 10 uA) | 0.082 | | |
+| avg_overload: AVG of the next window, WIN 2 (nA) | 6.1 | 0.0 | 12.2 |
+| 10-cycle burst of 20 uA: extreme of vint (mV), cycles to recover | -1584, 5 | -1412, 5 | -1791, 5 |
+| real power, worst of 1, 10, 100 kHz and 0 to 90 deg against 5 cos(phase) uA (nA) | 89 | 186 | 142 |
+| the same against the window's mean of the model's own product (nA) | 21 | 22 | 28 |
+| avg_model_agreement: record against the model, tt (% of 10 uA) | 0.023 | | |
 
-Each column is one run of `signoff sim signoff/zarwatt.toml model_average --corner CORNER`, the last line one run of `model_average_record --corner tt` (transistors 3987.2 nA over 16 cycles, model 3995.4 nA; 3 min 49 s of CPU). The real-power figures against 5 cos(phase) uA hold the window's part-periods: 1024 cycles hold 1.024 periods of 1 kHz, so a window reads the product's ripple at 2 kHz as well; against the model's own mean over the window, the averager's error is under 30 nA. The clamps are the rails: the class-AB output reaches them with the 10 MOhm load. The overload row takes its clamp from that DC sweep; the plan names a block transient of a 10-cycle burst for the clamp and the recovery, which is not yet in the model (signoff/pending).
+Each column is one run of `signoff sim signoff/zarwatt.toml model_average --corner CORNER` (about 1 min of CPU a corner), the last line one run of `model_average_record --corner tt` (transistors 4013.4 nA over 16 cycles, model 4015.7 nA). The real-power figures against 5 cos(phase) uA hold the window's part-periods: 1024 cycles hold 1.024 periods of 1 kHz, so a window reads the product's ripple at 2 kHz as well; against the model's own mean over the window, the averager's error is under 30 nA. The clamps are the rails: the class-AB output reaches them with the 10 MOhm load, and the overload row takes its clamp from that DC sweep.
+
+The plan names the block transient of a 10-cycle burst (benches/avgswing.sp) as the source of the clamp and the recovery. That burst does not reach the clamp: at tt vint ramps steadily to -1.42 V at the burst's end, 0.23 V short of the rail, and -1480 mV is the extreme at the edge that ends it, so the transient gives no clamp to take. Its extreme and its recovery (5, 7 and 5 cycles at tt, ss_cold and ff_hot) stand beside the model's own 10-cycle burst in the table; the item stays on signoff/pending.
+
+## Averaging records
+
+`make avg-records` runs model_average at tt and then `model/records.py averaging` on its blocks: the window error against a DC input over +-12.5 uA, with a fine sweep over +-200 nA in 2 nA steps for dead zones; real power of Ix = Iy = 10 uA peak sinusoids at 1, 10 and 100 kHz against phase from 0 to 90 deg in one 1024-cycle window; the charge of 100 consecutive windows against that of the input; and overload bursts. The records take about 3 s after the bench.
+
+| Record, model at tt | Figure |
+|---|---|
+| window error, DC input within +-10 uA, 81 inputs, WIN 0 | -132.8 to +89.8 nA; one count of a 256-cycle window is 97.7 nA |
+| window error, 10 to 12.5 uA either way | largest 105.5 nA; OVER from 11.75 uA up and at -12.0 uA and beyond |
+| fine sweep over +-200 nA in 2 nA steps | -127.3 to +140.0 nA; the widest span of inputs read as one AVG is 26 nA, less than a count, so no dead zone |
+| real power, 3 frequencies x 10 phases, WIN 1 | worst against 5 cos(phase) uA +106.4 nA (10 kHz, 50 deg); against the window's mean product -20.7 nA |
+| energy, 100 consecutive WIN 0 windows, 10 kHz at 30 deg | input 112,398.8 pC, windows 112,425.0 pC: +26.2 pC, 2.1 Iref T, the charge still on Cint at the ends; none lost between windows |
+| bursts of 20 uA at zero input, WIN 2: 10, 33, 100 and 300 cycles, and -20 uA for 100 | OVER 0 for 10 cycles and 1 for the others; the next window reads +6.1 nA in every case |
+| burst of 12 uA for 100 cycles | OVER 1 (d held for more than 32 cycles); next window +6.1 nA |
+
+A single window reads within about 1.4 counts of its input, since it starts with whatever charge the window before left on Cint; consecutive windows add up to the input's charge within about two counts over 100 windows. The next window after a burst reads the loop's own offset at zero input, 6.1 nA, whatever the burst.
+
+![Window error against DC input and real power against phase, model at tt](model_averaging.png)
 
 ## Planted fault
 
