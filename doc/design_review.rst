@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, and case 20 came from the headroom bench's own data. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, case 20 came from the headroom bench's own data, and cases 21 and 22 from the cost of the whole-circuit benches. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -86,32 +86,42 @@ The plan was reviewed before design work by reading the specification and the pl
      - avg_function at ss_cold judged against the ideal Ix Iy/IB holds the multiplier's own 4.14 % error at the full-scale points.
      - high
      - The averaged output is judged against the same circuit's IOUT in run mode for the same inputs.
-     - avg_function at every corner; not built yet, listed on signoff/pending
+     - avg_function at every corner, whole circuit with zw_logic (benches/average.sp): 0.18 / 0.07 / 0.35 % at tt / ss_cold / ff_hot against 1 %
    * - 16
      - Iref through the IBIAS diode, a unit copy and a PMOS step has about 1.4 % sigma, so ten samples almost never pass a 0.5 % gain limit.
      - high
-     - Iref is mirrored from the IBIAS pin's own diode with no branch of its own (zw_avgref). Its sensitivity budget (``make avgref-budget``, schematic) still gives 0.82 / 0.99 / 0.69 % sigma at tt / ss_cold / ff_hot, mostly the IBIAS diode itself; a composite diode in zw_bias is proposed and not yet simulated.
-     - avg_gain with 10 samples at every corner; not built yet, listed on signoff/pending with the budget
+     - Iref is mirrored from the IBIAS pin's own diode with no branch of its own (zw_avgref), and the diode is four parallel stacks of four W 8 L 4 units in zw_bias against five such stacks in each copy; 3 sigma of Iref against the IBIAS pin is 0.73 / 0.89 / 0.62 % at tt / ss_cold / ff_hot by the sensitivity budget (``make avgref-budget``, schematic), the ss_cold figure above the plan's 0.8 % (the failure note Averaging reference first cut).
+     - avg_gain with 10 samples at every corner (benches/avgblock.sp): worst 0.47 % at ss_cold against 1 %
    * - 17
      - A 20 uA burst leaves charge that reads 117 to 420 nA in the next window, and a 100-cycle burst inside a window never reaches an end stop, so the overload goes unflagged.
      - medium
      - OVER when d holds one value for more than 32 cycles or the count reaches an end stop, and one clear cycle of Cint after such a window (rtl/zw_avg.sv).
-     - the logic bench's overload bursts (logic_bench); avg_overload not built yet, listed on signoff/pending
+     - the logic bench's overload bursts (logic_bench); avg_overload and avg_overload_flag in the model at every corner: OVER set, next window 6.1 / 0.0 / 12.2 nA against 50 nA; ``make avg-records`` for bursts of 10 to 300 cycles
    * - 18
      - An inverting integrator needs d to follow the inverse of comp, and the half cycle of delay lets vint reach VMID - 0.78 V with 35.6 pF.
      - medium
-     - d follows the inverse of comp (rtl/zw_avg.sv), Cint of 56 pF in zw_avgint. benches/avgswing.sp gives vint within -678 / +645 mV at tt and -764 / +735 mV at ff_hot (schematic), over the 0.7 V target at ff_hot.
-     - logic_bench with its inverting behavioural integrator, and the planted fault fault_avg_logic; benches/avgswing.sp outside sign-off
+     - d follows the inverse of comp (rtl/zw_avg.sv); Cint of 63 pF at tt in zw_avgint (56 pF with capacitors low). benches/avgswing.sp gives vint within -688 / +671 mV at ff_hot (schematic).
+     - logic_bench with its inverting behavioural integrator, and the planted fault fault_avg_logic; the whole circuit closes the loop through zw_logic in avg_function
    * - 19
      - The multiplier leaves 35 uA of the 2.0 mW at 3.3 V for the averaging blocks, and the plan's table summed to 58 uA.
      - medium
-     - Amplifier 7.5 uA quiescent, Iref 18.8 uA mean, preamp 4.8 uA in averaging mode, 31 uA in all by block benches (schematic).
-     - avg_power at tt; not built yet, listed on signoff/pending
+     - Amplifier 7.4 uA quiescent, reference 25.0 uA whatever d does (its idle side runs into VMID, so that d edges move no charge), preamp 2.2 uA in averaging mode on VDDL. The multiplier itself draws 581 uA at Ix = Iy = +10 uA, 10 uA more than the plan's figure, so averaging mode reads 2.036 mW at tt. Three recorded attempts (the attempt records of avg_power) reach 1.988 mW only by losing avg_offset, avg_linearity and avg_stability; the row stays open.
+     - avg_power at tt (benches/average.sp): missed, on signoff/pending
    * - 20
      - The headroom bench set Iy by alter before each transient, but the fixture's Iy source is a pulse that a transient follows from its first value, so Iy stayed at zero and the four full-scale outputs were 23 to 36 nA; the row judged an output that was zero, and the true margin at ff_hot was -395 mV.
      - high
      - The bench is a DC sweep of VDDA at the four full-scale points with both input ammeters in its data, and its post script fails when an input is not within 1 % of +-10 uA. The honest sweep showed the loop's supply window (the failure note Loop supply window), which the loop was changed to mend.
      - headroom at every corner, extracted core; tests/test_measure.py feeds the post script a written case with Iy at zero, which must fail
+   * - 21
+     - zw_logic's 33-bit output vector in d_cosim: ngspice's Icarus shim keeps each port in one 32-bit word and hangs from the first change of a bit other than bit 0.
+     - high
+     - The wrapper's outputs split into two ports of 22 and 11 bits (the failure note zw_logic in d_cosim).
+     - the start-up and average benches with zw_logic through d_cosim; tests/test_cosim_ports.py fails on any wrapper port wider than 32 bits
+   * - 22
+     - Under the kit's hs compatibility mode every ``.dc`` point restarts from junction values and falls into gmin stepping: the linearity grid took 244 s of CPU at tt.
+     - medium
+     - The whole-circuit DC sweeps clear the flag once the deck is read, with a tighter reltol (the failure note Linearity grid in gmin stepping).
+     - linearity and headroom benches, 40 to 56 s of CPU a corner
 
 Results of the review bench
 ---------------------------

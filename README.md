@@ -1,6 +1,6 @@
 # zarwatt
 
-zarwatt is a four-quadrant current-mode multiplier for SKY130 that gives Iout = Ix*Iy/IB for Ix and Iy of either sign up to 10 uA, with IB = 10 uA. It forms the instantaneous power of a bidirectional load-switch and charger channel, so it nulls its own output offset at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search.
+zarwatt is a four-quadrant current-mode multiplier for SKY130 that gives Iout = Ix*Iy/IB for Ix and Iy of either sign up to 10 uA, with IB = 10 uA. It forms the instantaneous power of a bidirectional load-switch and charger channel, so it nulls its own output offset at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search. In averaging mode (MODE high) it integrates the product current on a capacitor, balances it cycle by cycle against a reference of 1.25 IB, and reports the signed average power of each window on AVG[15:0], with no charge lost between windows.
 
 The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every device of the translinear loop has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order loop error.
 
@@ -14,8 +14,10 @@ Each loop hands the subtractor the sum of its two signal-device currents, IP + I
                       +-(Ix-Iy) --[         squarer 2 (two zw_loop)]--+--[zw_subtract, S1-S2]-- ocore
               each zw_loop gives IP + IN: an M12 copy and an M10 copy folded into an NMOS diode
  trim[5:0], half --[zw_lshift x7]--[zw_trimdac, (code-31.5) x 40 nA]------------------------------ ocore
- cal --[zw_lshift]--[zw_steer]-- ocore to IOUT (run) or to sense, 50 kOhm to VMID (calibration)
- sense, VMID --[zw_preamp, loads to VDDL]--[zw_latch, StrongARM]-- comp
+ cal, avg --[zw_lshift]--[zw_steer]-- ocore to IOUT (run), to sense, 50 kOhm to VMID (calibration), or to sum (averaging)
+ sum --[zw_avgint: amplifier holding sum at VMID, Cint from sum to vint]-- vint
+ d, chop --[zw_lshift]--[zw_avgref: 12.5 uA into sum (d low) or out of it (d high)]-- sum
+ sense or vint, VMID --[zw_preamp with input selector, loads to VDDL]--[zw_latch, StrongARM]-- comp
  CLK, RST_N, MODE, WIN[1:0], comp --[zw_logic: zw_sar + zw_avg]-- trim[5:0], cal, half, cmp_clk, avg, hold, d, chop,
                                                           DONE, SATURATED, AVG[15:0], VALID, OVER
 ```
@@ -35,6 +37,11 @@ zw_analog (spice/zw_analog.spice) holds every analog block and takes trim[5:0], 
 | RST_N | logic in | VDDL levels; low holds reset, the rising edge starts calibration |
 | DONE | logic out | VDDL levels; high once the code is final and the output is back on IOUT |
 | SATURATED | logic out | VDDL levels; high with DONE when the search ended at code 0 or 63 |
+| MODE | logic in | VDDL levels; low instantaneous (IOUT), high averaging |
+| WIN[1:0] | logic in | VDDL levels; window of 2^(8+2 WIN) cycles, 256 to 16384 |
+| AVG[15:0] | logic out | VDDL levels; two's complement, +16384 is +Iref = 12.5 uA whatever WIN |
+| VALID | logic out | VDDL levels; high for one cycle when AVG takes a new window |
+| OVER | logic out | VDDL levels; with VALID, the window held a run of one d value over 32 cycles or reached an end stop |
 
 The [datasheet](doc/datasheet.md) gives the pins, operating conditions, calibration sequence, every row with its minimum, typical and maximum, and the main curves.
 
@@ -85,19 +92,33 @@ zw_sar follows the calibration sequence in the datasheet: two synchronising flop
 
 The flow (flow/config.mk, flow/zw_logic.sdc, flow/run.sh) takes zw_logic through ORFS's stock flow on sky130hd, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate on cells and nets and a hold margin of 0.1 ns. No Liberty file of the kit matches VDDL's ends exactly. The routed netlist (6_final.v) is compiled with the kit's functional Verilog models behind a wrapper with one input vector {win[1:0], mode, comp, rst_n, clk} and two output ports, {saturated, done, cmp_clk, half, cal, trim[5:0]} and {over, valid, average[15:0], chop, d, hold, avg} (benches/zw_logic_cosim.sv): ngspice's Icarus shim keeps each port in one 32-bit word and hangs on a wider one, which tests/test_cosim_ports.py guards (the failure note zw_logic in d_cosim). In a d_cosim instance the bits are listed from the highest. CI also runs the routed netlist against the RTL for 30,300 cycles in Icarus, whole windows at every WIN among them (`make sar-lockstep`, 0 mismatches).
 
-## Averaging mode, in progress
+## Averaging mode
 
-Averaging mode integrates the product current on Cint, balances it cycle by cycle against Iref = 1.25 IB and reports the signed average of each window (the plan's section Averaging mode). Its parts exist as cells and RTL, each with its own benches, but are not yet wired into zw_analog and zarwatt, so no averaging row runs in sign-off yet and signoff/pending lists each of them.
+After calibration, with MODE high, zw_avg raises avg: zw_steer moves ocore from IOUT to the sum node, which zw_avgint holds at VMID with Cint (63 pF at tt, a stacked MIM) from sum to vint. The integrator inverts. The comparator reads vint through the preamp's input selector at each falling clock edge, and d takes the inverse of comp at the next rising edge; d high takes Iref out of the sum node and d low puts it in. zw_avg counts the cycles with d high over a window and sets AVG = (2 count - N) 16384 / N with a one-cycle VALID. The charge left on Cint at a window's end carries into the next, so consecutive windows add up to the input's charge. chop swaps the roles of zw_avgref's two NMOS copies and two PMOS mirror devices at the middle of each window, which cancels the difference between its up and down currents. IOUT is left open in averaging mode.
 
-| Part | File | State |
+| Block | Design | Current at tt |
 |---|---|---|
-| integrator amplifier and Cint | spice/zw_avgint.spice | schematic; phase margin 74.1 / 81.9 / 69.5 deg at tt / ss_cold / ff_hot, 7.5 uA quiescent (benches/avgstability.sp and benches/avgswing.sp through benches/blocks/blocks.toml); vint reaches VMID -764 mV at ff_hot against +-0.7 V |
-| chopped reference | spice/zw_avgref.spice | schematic; Iref 12.5 uA, 18.8 uA mean; 3 sigma against the IBIAS pin 2.1 to 3.0 % by sensitivities against 0.8 % planned (`make avgref-budget`) |
-| preamp selector and averaging tail | spice/zw_preamp.spice | in zw_analog with averaging held off; calibration figures unchanged within 0.03 mV of trip point |
-| averaging gate | spice/zw_steer.spice | in zw_analog with averaging held off; run gate resistance unchanged |
-| averager and zw_logic | rtl/zw_avg.sv, rtl/zw_logic.sv | RTL with its self-checking bench and reset test in the logic row; not yet through the flow or d_cosim |
+| zw_avgint | NMOS pair on sum and VMID, mirror load, class-AB output with a floating control pair, Miller capacitors with zero resistors; a hold switch across Cint | 7.4 uA from VDDA |
+| zw_avgref | two NMOS copies of the IBIAS diode (five stacks of four units against its four), a 1:1 cascoded PMOS mirror; one copy feeds the mirror and the other sinks, and the idle side of each runs into VMID | 25.0 uA from VDDA whatever d does |
+| zw_preamp | input selector for sense or vint, a quarter of its tail current in averaging mode | 2.2 uA from VDDL |
+| zw_avg | window counter, count of d, chop at the half window, OVER, one cycle of clearing after a window with OVER (rtl/zw_avg.sv) | dynamic only |
 
-zw_analog holds avg low and ties sum and vint to VMID, where zw_avgint parks them when it is off. The failure notes in doc/failures/ (Averaging reference first cut, Preamp averaging stress, zw_avgint first cut, Averaging bench first cut) give the open causes.
+The averaging rows are the project's own, in signoff/zarwatt.toml. avg_function runs the whole circuit with zw_logic (benches/average.sp, 214 us at each corner): calibration, run mode at zero and the four full-scale points, then MODE high and the same points again, 38 cycles each, judged by the charge balance over a record of 32 cycles or more (the count of d with Iref as 1.25 times the IBIAS pin current, plus Cint times the change of vint) against IOUT in run mode at the same inputs. The block rows run zw_avgint, zw_avgref, the preamp and the latch in a closed loop fed by a bench current source behind the core's output impedance (benches/avgblock.sp), with a record of 8 cycles in each chop state (the failure note Averaging block bench: cost and short records).
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench, source |
+|---|---|---|---|---|---|
+| avg_function, worst of zero and the four full-scale points | at most 1 % FS | 0.18 % | 0.07 % | 0.35 % | average: whole circuit, extracted core, routed zw_logic |
+| avg_offset, worst of 10 samples | at most 50 nA | 6.3 nA | 1.1 nA | 12.8 nA | avgblock, schematic |
+| avg_gain, worst of 10 samples | at most 1 % | 0.43 % | 0.47 % | 0.46 % | avgblock, schematic |
+| avg_linearity, nine inputs over +-10 uA | at most 0.1 % FS | 0.017 % | 0.013 % | 0.021 % | avgblock, schematic |
+| avg_stability, phase margin with Cint and the sum node's neighbours | at least 60 deg | 76.8 deg | 85.0 deg | 72.0 deg | avgstability, extracted core |
+| avg_overload, window after a 100-cycle burst of 20 uA, WIN 2 | at most 50 nA | 6.1 nA | 0.0 nA | 12.2 nA | model_average |
+| avg_overload_flag, OVER in the burst's window | set | 1 | 1 | 1 | model_average |
+| avg_power, worst input, 3.3 V, 27 C | at most 2.0 mW | 2.036 mW, missed | | | average |
+| avg_model_agreement, Ix 8 uA, Iy 5 uA | at most 0.2 % FS | 0.023 % | | | model_average_record, whole circuit |
+| 1.8 V device stress in averaging mode (reported) | | 1.85 V | 1.68 V | 2.03 V | average |
+
+avg_power misses the limit by 36 uW: the multiplier draws 581 uA at Ix = Iy = +10 uA, and the reference's 25 uA runs whatever d does. Three recorded attempts (the attempt records of avg_power, and the failure note Averaging power) reached 2.0 mW only by losing avg_offset, avg_linearity and avg_stability, so the row stays on signoff/pending with its figure. The model's long records of averaging (window error against DC input, real power against phase, energy over 100 windows, overload bursts) run by `make avg-records` and are recorded in the note Model of errors and noise.
 
 ## Model
 
@@ -111,6 +132,7 @@ The Python model of errors and noise (model/, described in the note Model of err
 | fault_circuit_model | the IY copy into i1a drawn 37 um wide instead of 36 um, which the model sees as HD2 (tests/faults/input_copy_width.patch) | model_nonlinearity at tt: the model built from the faulty copy's block simulations reads 4.35 % against 2.5 % (1.16 % without the fault), the transistor grid in the same run 4.32 % |
 | fault_logic | the search keeps the trial bit when comp is high (tests/faults/sar_comp_polarity.patch) | logic_bench |
 | fault_avg_logic | the averager's d follows comp instead of its inverse (tests/faults/avg_d_polarity.patch) | logic_bench |
+| fault_avg_circuit | the zero resistors of the integrator's Miller capacitors drawn 1.5 um long instead of 150 um (tests/faults/avgint_zero_resistor.patch) | avg_stability, every corner: 56.4 / 57.9 / 56.8 deg at tt / ss_cold / ff_hot against 60 |
 | fault_layout | each loop's PMOS well tied to VDDA in the drawn core (tests/faults/loop_well_on_vdda.patch) | LVS of zw_core |
 
 ## Tools
@@ -130,6 +152,7 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | `make sar-lockstep` | the RTL against the routed netlist in Icarus, 30,300 cycles |
 | `make logic` | the logic benches outside signoff |
 | `make avgref-budget` | the mismatch budget of the averaging reference Iref against the IBIAS pin, three corners |
+| `make avg-records` | the model's averaging records at tt (doc/model_averaging.png); outside CI |
 | `make logic-power` | OpenROAD's power estimate of the routed zw_logic at the typical Liberty |
 | `make thd-sweep` | the model bench at tt, THD against amplitude and the grid against the whole circuit; outside CI |
 | `make cal-stats` | 10,000 offset draws a corner through the search; outside CI |

@@ -1,6 +1,6 @@
 # zarwatt datasheet
 
-zarwatt is a four-quadrant current-mode multiplier IP for SKY130. It gives Iout = Ix*Iy/IB for input currents Ix and Iy of either sign up to 10 uA, with IB = 10 uA, so full scale is 10 uA in and 10 uA out. It forms the instantaneous power of a bidirectional load-switch and charger channel from a sensed current and a sensed voltage, and it nulls its own output offset once at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search.
+zarwatt is a four-quadrant current-mode multiplier IP for SKY130. It gives Iout = Ix*Iy/IB for input currents Ix and Iy of either sign up to 10 uA, with IB = 10 uA, so full scale is 10 uA in and 10 uA out. It forms the instantaneous power of a bidirectional load-switch and charger channel from a sensed current and a sensed voltage, and it nulls its own output offset once at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search. In averaging mode it integrates the product current instead and reports the signed average power of each window as a 16-bit code.
 
 The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every device of the translinear loop (M5, M8, M10, M12) has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order error of a loop.
 
@@ -12,9 +12,11 @@ The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual
  IX, IY --[zw_input]-- +-(Ix+Iy) --[zw_core: squarer 1, two loops]--+
                       +-(Ix-Iy) --[         squarer 2, two loops]--+--[subtractor, S1 - S2]-- ocore
  [zw_trimdac, (code - 31.5) x 40 nA, half-LSB cell] ---------------------------------------- ocore
- ocore --[zw_steer]-- IOUT (run) or sense, 50 kOhm res_xhigh_po to VMID (calibration)
- sense, VMID --[zw_preamp]--[zw_latch, StrongARM]-- comp
- CLK, RST_N, comp --[zw_sar, sky130_fd_sc_hd]-- trim[5:0], cal, half (through zw_lshift to VDDA), cmp_clk, DONE, SATURATED
+ ocore --[zw_steer]-- IOUT (run), sense, 50 kOhm res_xhigh_po to VMID (calibration), or sum (averaging)
+ sum --[zw_avgint: amplifier and Cint]-- vint;  sum <-- +-12.5 uA from [zw_avgref] by d, chop
+ sense or vint, VMID --[zw_preamp]--[zw_latch, StrongARM]-- comp
+ CLK, RST_N, MODE, WIN[1:0], comp --[zw_logic: zw_sar + zw_avg, sky130_fd_sc_hd]-- trim[5:0], cal, half, avg, hold, d, chop
+                                        (through zw_lshift to VDDA), cmp_clk, DONE, SATURATED, AVG[15:0], VALID, OVER
 ```
 
 ## Pins
@@ -32,6 +34,11 @@ The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual
 | RST_N | logic in | VDDL levels | low holds reset; its rising edge starts calibration |
 | DONE | logic out | VDDL levels | high once the trim code is final and the output is back on IOUT |
 | SATURATED | logic out | VDDL levels | high with DONE when the search ended at code 0 or 63, so the offset may lie beyond the trim range |
+| MODE | logic in | VDDL levels | low: instantaneous mode, output on IOUT; high: averaging mode after DONE |
+| WIN[1:0] | logic in | VDDL levels | averaging window of 2^(8+2 WIN) cycles: 256, 1024, 4096 or 16384 |
+| AVG[15:0] | logic out | VDDL levels | two's complement average of the last window, +16384 is +Iref = 12.5 uA at any WIN |
+| VALID | logic out | VDDL levels | high for one cycle when AVG takes a new window |
+| OVER | logic out | VDDL levels | high with VALID when that window held one d value for more than 32 cycles or its count reached an end stop |
 
 ## Operating conditions
 
@@ -106,6 +113,35 @@ The plot below is the start-up bench at tt in the same sign-off run: the trim co
 
 ![Calibration at tt](calibration.png)
 
+## Averaging mode
+
+In averaging mode the product current goes to the sum node of an integrator instead of IOUT. zw_avgint holds the sum node at VMID with Cint (63 pF at tt, a stacked MIM) from the sum node to vint; zw_avgref puts Iref = 12.5 uA into the sum node while d is low and takes it out while d is high; the comparator reads vint at each falling clock edge, and zw_avg sets d to the inverse of comp at the next rising edge. Over a window of N cycles AVG = (2 count - N) 16384 / N, where count is the number of cycles with d high, so AVG reads the mean product against Iref: AVG = 16384 <Iout> / 12.5 uA. The charge left on Cint at the end of a window carries into the next, so consecutive windows add up to the input's charge. At the middle of each window chop swaps the reference's two NMOS copies and its two PMOS mirror devices, which cancels the difference between its up and down currents.
+
+| Event, rising CLK edge | Action |
+|---|---|
+| DONE high and MODE high after two synchronising flops | avg rises: ocore to the sum node, Cint released, the first window starts |
+| each cycle | d from the comparator's decision at the last falling edge, inverted; the count adds d |
+| cycle N/2 of a window | chop rises |
+| cycle N of a window | AVG takes the window's value, VALID high for one cycle, OVER with it; the next window starts with no cycle dropped, after one cycle with Cint shorted if OVER |
+| MODE low, or RST_N low | the averager stops and clears; a new entry restarts it, and the first VALID comes one full window after entry |
+
+WIN is sampled at the start of each window. IOUT is left open in averaging mode; the external load holds it at VMID.
+
+| Row (the project's own) | Limit | Min | Typical | Max | Worst at | Source |
+|---|---|---|---|---|---|---|
+| avg_function, charge balance against IOUT in run mode, zero and the four full-scale points | at most 1 % FS | 0.066 % | 0.184 % | 0.345 % | ff_hot | whole circuit, extracted core, routed logic |
+| avg_offset, 10 samples a corner | at most 50 nA | 0.2 nA | 4.8 to 6.3 nA | 12.8 nA | ff_hot | averaging blocks, schematic |
+| avg_gain, 10 samples a corner | at most 1 % | 0.01 % | 0.04 to 0.43 % | 0.47 % | ss_cold | averaging blocks, schematic |
+| avg_linearity, nine inputs over +-10 uA | at most 0.1 % FS | 0.013 % | 0.017 % | 0.021 % | ff_hot | averaging blocks, schematic |
+| avg_stability, phase margin | at least 60 deg | 72.0 deg | 76.8 deg | 85.0 deg | ff_hot | integrator with the extracted core |
+| avg_overload, window after a 100-cycle burst of 20 uA | at most 50 nA | 0.0 nA | 6.1 nA | 12.2 nA | ff_hot | model |
+| avg_power, worst input, 3.3 V, 27 C | at most 2.0 mW | | 2.036 mW | | tt, missed | whole circuit |
+| avg_model_agreement | at most 0.2 % FS | | 0.023 % | | tt | model against the whole circuit |
+
+Each averaging block row comes from `signoff sim signoff/zarwatt.toml avgblock --corner CORNER` (ten samples and the nine-input run a corner), avg_stability from the avgstability bench, the overload rows from model_average and avg_function and avg_power from the average bench, in the runs that the README's results name. The averaging mode draws 2.036 mW at tt at Ix = Iy = +10 uA against the row's 2.0 mW: the multiplier draws 581 uA there, the reference 25 uA whatever d does and the amplifier 7.4 uA. The row stays open after three recorded attempts (the failure note Averaging power).
+
+The model's averaging records (`make avg-records`, the note Model of errors and noise) give a window within about 1.4 counts of a DC input, no dead zone wider than a count near zero, real power of 10 uA peak sinusoids at 1 to 100 kHz within 106 nA of 5 cos(phase) uA, and 100 consecutive windows within 2.1 Iref T of the input's charge.
+
 ## Curves
 
 The transfer, nonlinearity and response curves come from the sign-off run (`make test`, then `make plots`), with the core extracted from its layout. THD and the offset distributions come from the model (`make thd-sweep`, `make cal-stats`), described in the note Model of errors and noise.
@@ -147,6 +183,6 @@ zw_sar is synthesisable SystemVerilog (rtl/zw_sar.sv) on sky130_fd_sc_hd: 18 res
 
 The Python model (model/) predicts the output from block simulations at the corner: each loop's simulated transfer curve with its approach to cut-off, the input stage's copy gains (HD2, "Design of a high-linear, high-precision analog multiplier, free from body effect", Section 3.1), the NMOS/PMOS transconductance mismatch of each loop (HD3, Section 3.2), the trim DAC's steps, the comparator's threshold and the output noise density. Against the whole circuit's 11 x 11 grid in the same run it gives 1.158 % nonlinearity where the transistors give 1.166 % at tt, a difference of 0.008 pp. The project's row model_nonlinearity holds the model's own figure to the specification's 2.5 %, and the planted fault fault_circuit_model (the IY copy into i1a one micron too wide) takes it to 4.35 %. The model runs the long records: THD against amplitude and 10,000 offset draws a corner through the search.
 
-## Open item
+## Open items
 
-The project's own row v18_rating bounds the widest spread among the StrongARM latch's nets at any instant to 1.98 V, the top of VDDL. At ff_hot, where VDDL is 1.98 V itself, the latch's inner nodes overshoot the rail by up to 45 mV at its clock edges, and the row reads 2.025 V; the crossings with VDDL at 1.98 V read up to 2.038 V. Three recorded attempts (the failure note Latch overshoot) did not bring it under the rail without slowing the decision, and the row stays open on the pending list. Every other row is met at every corner.
+The project's own row v18_rating bounds the widest spread among the StrongARM latch's nets at any instant to 1.98 V, the top of VDDL. At ff_hot, where VDDL is 1.98 V itself, the latch's inner nodes overshoot the rail by up to 45 mV at its clock edges, and the row reads 2.025 V; the crossings with VDDL at 1.98 V read up to 2.038 V. Three recorded attempts (the failure note Latch overshoot) did not bring it under the rail without slowing the decision, and the row stays open on the pending list. The project's row avg_power stays open too (Averaging mode above). Every other row is met at every corner.
