@@ -47,36 +47,36 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, calibrat
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it, on a clean clone with zw_avgint and zw_avgref in zw_analog and averaging held off. The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and the start-up logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
+Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it (`.ci/run` on a clean clone of commit f2cdfdb, which differs from this one only in documents and in the order of the benches in signoff/zarwatt.toml). The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and zw_logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| function, error at the four full-scale points | at most 10 % | 2.19 % | 5.41 % | 0.70 % | transfer |
-| nonlinearity | at most 2.5 % | 1.17 % | 0.92 % | 1.61 % | linearity |
-| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.40 % | 4.00 % | 2.57 % | step |
-| offset after calibration, worst of 10 samples | at most 150 nA | 26 nA | 27 nA | 35 nA | startup |
-| offset before trim, 10 samples | reported | 30 to 395 nA | 15 to 437 nA | 18 to 360 nA | startup |
+| function, error at the four full-scale points | at most 10 % | 2.71 % | 5.07 % | 1.05 % | transfer |
+| nonlinearity | at most 2.5 % | 1.17 % | 0.92 % | 1.62 % | linearity |
+| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.91 % | 3.67 % | 1.33 % | step |
+| offset after calibration, worst of 10 samples | at most 150 nA | 32 nA | 31 nA | 41 nA | startup |
+| offset before trim, 10 samples | reported | 15 to 582 nA | 31 to 712 nA | 5 to 479 nA | startup |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | startup |
 | noise, 1 kHz to 1 MHz | at most 25 nA rms | 6.5 nA | 6.3 nA | 6.7 nA | noise |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.44 MHz | 6.45 MHz | 6.48 MHz | ac |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.36 MHz | 6.38 MHz | 6.40 MHz | ac |
 | power, both rails, worst input | at most 2.0 mW | 1.92 mW | | | power |
-| headroom margin | at least 0 mV | 535 mV | 245 mV | 1080 mV | headroom |
-| gain's supply sensitivity at the corner supply (reported) | none | 0.97 %/V | 1.15 %/V | 0.84 %/V | headroom |
+| headroom margin | at least 0 mV | 530 mV | 245 mV | 1095 mV | headroom |
+| gain's supply sensitivity at the corner supply (reported) | none | 0.97 %/V | 1.14 %/V | 0.84 %/V | headroom |
 | supply at which an output has moved 1 uA (reported) | none | 2.46 V | 2.69 V | 2.24 V | headroom |
-| stability, worst loop and input | at least 45 deg | 63.7 deg | 66.8 deg | 57.7 deg | stability |
+| stability, worst loop and input | at least 45 deg | 63.5 deg | 66.5 deg | 57.6 deg | stability |
 | model agreement, nonlinearity | at most 0.5 pp | 0.008 pp | | | model, against the transistors |
 | model nonlinearity (the project's row model_nonlinearity) | at most 2.5 % | 1.16 % | | | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.44 % | 0.30 % | 0.57 % | model |
 | logic bench, failed checks | 0 | 0 | | | logic, RTL in Icarus |
 | reset test, unknown outputs | 0 | 0 | | | logic, RTL in Icarus |
-| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 16.63 ns | | | flow, routed |
-| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.108 ns | | | flow, routed |
+| setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 15.44 ns | | | flow, routed |
+| hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.093 ns | | | flow, routed |
 | detailed-routing violations | 0 | 0 | | | flow, routed |
 | 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.85 V | 1.67 V | 2.03 V, missed | startup |
 
 The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points and reads both inputs back from their ammeters. Its first version, a transient ramp, never applied Iy (the failure note Headroom bench that never applied Iy); the honest sweep missed the row at ff_hot by 395 mV, because each loop's feedback node followed VDDA, and the loop's level shift was changed to mend it (the failure note Loop supply window). The whole-circuit DC sweeps clear ngspice's HSPICE flag once the deck is read, which takes the linearity bench from 205 to 325 s of CPU a corner to 40 to 54 s and the headroom bench to 48 to 56 s (the failure note Linearity grid in gmin stepping).
 
-The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with the records of those three attempts (doc/attempts/) and stays on signoff/pending, which CI prints, beside the averaging items not built yet. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
+The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with the records of those three attempts (doc/attempts/) and stays on signoff/pending, which CI prints, beside the averaging row avg_power and two averaging items. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities of the extracted core, and 30 samples of the schematic core at tt and ss_cold (`make offset-samples`) gave 0.27 and 0.30 uA. The model's 10,000 draws a corner (`make cal-stats`, the note Model of errors and noise) find no part beyond the 1.26 uA trim range and none over 150 nA after calibration.
 
@@ -142,7 +142,7 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | Command | What it does |
 |---|---|
 | `make` | its own Python in build/venv (numpy, scipy, pytest, matplotlib), the drawn core's GDS, the routed zw_logic for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_logic at tt (doc/calibration.png) |
-| `make test` | build/venv, the layout, the routed zw_logic, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), about 25 minutes on 8 cores |
+| `make test` | build/venv, the layout, the routed zw_logic, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), 52 minutes and 206 CPU minutes on 8 cores, about 75 of them in the average bench |
 | `make plots` | the datasheet's transfer, nonlinearity, response and calibration plots from the last `make test` |
 | `make layout` | build/layout/zw_core.gds from layout/zw_core.tcl |
 | `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |

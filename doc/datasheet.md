@@ -24,7 +24,7 @@ The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual
 | Pin | Kind | Range | Notes |
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog rail, 5 V devices only |
-| VDDL | supply | 1.62 to 1.98 V | logic rail: zw_sar, the latch, the preamp loads, the level shifters' inputs |
+| VDDL | supply | 1.62 to 1.98 V | logic rail: zw_logic, the latch, the preamp loads, the level shifters' inputs |
 | VSS | ground | 0 V | one substrate ground for both rails |
 | IBIAS | current in | 10 uA sunk | reference of every bias current |
 | IX, IY | current in | -10 to +10 uA | positive into the pin, held by a diode biased at 15 uA, under 20 kOhm |
@@ -60,34 +60,34 @@ Every transistor figure below comes from one whole sign-off run as CI makes it (
 
 | Row | Limit | Min | Typical | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
-| function, error at the four full-scale points | at most 10 % | 0.70 % | 2.19 % | 5.41 % | ss_cold | extracted core |
-| nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.92 % | 1.17 % | 1.61 % | ff_hot | extracted core |
-| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.40 % | 0.40 % | 4.00 % | ss_cold | extracted core |
-| offset after calibration | at most 150 nA | 0.1 nA | 0.1 to 25.8 nA | 34.9 nA | ff_hot, sample 8 | extracted core, 30 samples |
-| offset before trim (reported) | none | 15 nA | 30 to 395 nA | 437 nA | ss_cold | extracted core, 30 samples |
+| function, error at the four full-scale points | at most 10 % | 1.05 % | 2.71 % | 5.07 % | ss_cold | extracted core |
+| nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.92 % | 1.17 % | 1.62 % | ff_hot | extracted core |
+| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.91 % | 0.91 % | 3.67 % | ss_cold | extracted core |
+| offset after calibration | at most 150 nA | 0.9 nA | 1.0 to 32.2 nA | 41.3 nA | ff_hot, sample 4 | extracted core, 30 samples |
+| offset before trim (reported) | none | 4.6 nA | 15 to 582 nA | 712 nA | ss_cold | extracted core, 30 samples |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | every corner | extracted core, routed logic |
-| noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.49 nA | 6.73 nA | ff_hot | extracted core, `.noise` |
-| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.44 MHz | 6.44 MHz | 6.48 MHz | tt | extracted core |
-| power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.923 mW | | tt | extracted core |
-| headroom margin at the corner supply | at least 0 mV | 245 mV | 535 mV | 1080 mV | ss_cold | extracted core |
-| gain's supply sensitivity at the corner supply (reported) | none | 0.84 %/V | 0.97 %/V | 1.15 %/V | ss_cold | extracted core |
+| noise, 1 kHz to 1 MHz, Ix = Iy = 0 | at most 25 nA rms | 6.26 nA | 6.48 nA | 6.70 nA | ff_hot | extracted core, `.noise` |
+| bandwidth, Iy to the load at Ix = 10 uA | at least 5 MHz | 6.36 MHz | 6.36 MHz | 6.40 MHz | tt | extracted core |
+| power, both rails, worst input, 3.3 V, 27 C | at most 2.0 mW | | 1.917 mW | | tt | extracted core |
+| headroom margin at the corner supply | at least 0 mV | 245 mV | 530 mV | 1095 mV | ss_cold | extracted core |
+| gain's supply sensitivity at the corner supply (reported) | none | 0.84 %/V | 0.97 %/V | 1.14 %/V | ss_cold | extracted core |
 | supply at which an output has moved 1 uA (reported) | none | 2.24 V | 2.46 V | 2.69 V | ss_cold | extracted core |
-| stability, worst loop and input | at least 45 deg | 57.7 deg | 63.7 deg | 66.8 deg | ff_hot | extracted core |
+| stability, worst loop and input | at least 45 deg | 57.6 deg | 63.5 deg | 66.5 deg | ff_hot | extracted core |
 | model agreement, nonlinearity | at most 0.5 pp | | 0.008 pp | | tt | model against extracted core |
 | model nonlinearity, model_nonlinearity (the project's row) | at most 2.5 % | | 1.16 % | | tt | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |
 | logic bench, failed checks | 0 | | 0 | | | RTL, Icarus |
 | reset test, unknown outputs | 0 | | 0 | | | RTL, Icarus |
-| setup slack, slow and fast, 5 % derate | at least 0 ns | | 16.63 ns | | slow | routed zw_sar, OpenROAD |
-| hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.108 ns | | fast | routed zw_sar, OpenROAD |
-| detailed-routing violations | 0 | | 0 | | | routed zw_sar, OpenROAD |
+| setup slack, slow and fast, 5 % derate | at least 0 ns | | 15.44 ns | | slow | routed zw_logic, OpenROAD |
+| hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.093 ns | | fast | routed zw_logic, OpenROAD |
+| detailed-routing violations | 0 | | 0 | | | routed zw_logic, OpenROAD |
 | 1.8 V device stress, v18_rating (the project's row) | at most 1.98 V | 1.67 V | 1.85 V | 2.03 V | ff_hot, missed | extracted core |
 
 The drawn core signs off on its own (`signoff run signoff/zw_core.toml`, the same CI): DRC clean, LVS match, 87,664 um2, and its product at the core's own pins 10.07, 10.37 and 9.80 uA against the ideal 10 uA at tt, ss_cold and ff_hot.
 
-Power is that of the analog blocks after calibration, from the power bench. The logic adds about 2.3 uW at 1 MHz, an estimate by OpenROAD's report_power on the routed zw_sar at the typical Liberty with the inputs toggling at 10 % (`make logic-power`).
+Power is that of the analog blocks after calibration, from the power bench. The logic adds about 6.8 uW at 1 MHz, an estimate by OpenROAD's report_power on the routed zw_logic at the typical Liberty with the inputs toggling at 10 % (`make logic-power`).
 
-The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points, with both inputs read back from their ammeters. All four outputs stay within 1 % of full scale of their value at the top of the sweep down to 2.77 V at tt, 2.76 V at ss_cold and 2.52 V at ff_hot, and the gain changes by 0.8 to 1.2 % per volt near the corner supply. Each loop's level-shift follower has its well lifted above its source by a current that grows with VDDA, which keeps M8 and its sink in saturation over that range (the failure note Loop supply window). The stability row is the phase margin of a second-order response with the overshoot of the worst record, a 0.5 uA Iy step at zero and at the four full-scale inputs, read at every loop's feedback node.
+The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points, with both inputs read back from their ammeters. All four outputs stay within 1 % of full scale of their value at the top of the sweep down to 2.77 V at tt, 2.76 V at ss_cold and 2.51 V at ff_hot, and the gain changes by 0.8 to 1.2 % per volt near the corner supply. Each loop's level-shift follower has its well lifted above its source by a current that grows with VDDA, which keeps M8 and its sink in saturation over that range (the failure note Loop supply window). The stability row is the phase margin of a second-order response with the overshoot of the worst record, a 0.5 uA Iy step at zero and at the four full-scale inputs, read at every loop's feedback node.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities (the note Model of errors and noise), so the 1.26 uA trim range is 4.5 sigma at ss_cold. The 10,000-draw runs of the model find no part beyond the trim range and none over 150 nA after calibration (worst 75 nA, ff_hot).
 
@@ -107,7 +107,7 @@ With both inputs at zero, zw_sar nulls the output offset once after reset. The c
 
 DONE rises ten clock cycles after a release just before a rising edge and eleven after one just past it. The start-up bench releases RST_N 50 ns after a rising edge. A low RST_N at any time returns every output to its reset state at once and restarts the search.
 
-zw_sar (rtl/zw_sar.sv) goes through the kit's stock OpenROAD flow on sky130hd, and the start-up bench runs its routed netlist in ngspice through d_cosim (Icarus Verilog), with each output driven by the flow's own output cell, clkdlybuf4s15_1, as a transistor netlist on VDDL.
+zw_sar is part of zw_logic (rtl/zw_logic.sv), which goes through the kit's stock OpenROAD flow on sky130hd, and the start-up bench runs its routed netlist in ngspice through d_cosim (Icarus Verilog), with each output driven by the flow's own output cell, clkdlybuf4s15_1, as a transistor netlist on VDDL.
 
 The plot below is the start-up bench at tt in the same sign-off run: the trim code, sense against VMID with the comparator's clock and decision, and the load current.
 
@@ -162,21 +162,22 @@ The offset distributions come from 10,000 draws a corner through the search of z
 
 ## Layout
 
-The core (both squarers and the subtractor) is drawn by layout/zw_core.tcl from the kit's device generators: 87,664 um2, DRC clean in KLayout's deck and Magic's full rules, LVS match (`signoff run signoff/zw_core.toml`). The four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, with the NMOS halves in one deep n-well band and each loop's M8, M10 and M10 copy in an n-well tied to its own S. Each loop's feed row also holds xpb's cascode, the level-shift follower in a well of its own, the shift resistor as twelve segments and the well capacitor over the feed device. zw_sar is placed and routed by the kit's stock OpenROAD flow on an 80 x 80 um die. The other analog blocks are not drawn yet.
+The core (both squarers and the subtractor) is drawn by layout/zw_core.tcl from the kit's device generators: 87,664 um2, DRC clean in KLayout's deck and Magic's full rules, LVS match (`signoff run signoff/zw_core.toml`). The four loops sit as a common-centroid quad, each squarer's two loops on a diagonal, with the NMOS halves in one deep n-well band and each loop's M8, M10 and M10 copy in an n-well tied to its own S. Each loop's feed row also holds xpb's cascode, the level-shift follower in a well of its own, the shift resistor as twelve segments and the well capacitor over the feed device. zw_logic is placed and routed by the kit's stock OpenROAD flow on a 130 x 130 um die. The other analog blocks are not drawn yet.
 
 ![The drawn core](zw_core_layout.png)
 
-## Start-up logic
+## Logic
 
-zw_sar is synthesisable SystemVerilog (rtl/zw_sar.sv) on sky130_fd_sc_hd: 18 reset flops and 3 set flops, with the two-flop reset synchroniser. The kit's stock OpenROAD flow (flow/) places and routes it on an 80 x 80 um die, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate and a hold margin of 0.1 ns. The kit has no Liberty at exactly 1.62 or 1.98 V, so the slow corner is taken below VDDL's minimum. The flow puts clkdlybuf4s15_1 on every output port, and the start-up bench drives each analog control from that cell's transistor netlist.
+zw_logic is synthesisable SystemVerilog (rtl/zw_logic.sv) on sky130_fd_sc_hd: the start-up search zw_sar with its two-flop reset synchroniser and the averager zw_avg behind one of its own. The kit's stock OpenROAD flow (flow/) places and routes it on a 130 x 130 um die, timed at the kit's slow Liberty (ss, 1.60 V, -40 C) and fast Liberty (ff, 1.95 V, -40 C) with a 5 % derate and a hold margin of 0.1 ns. The kit has no Liberty at exactly 1.62 or 1.98 V, so the slow corner is taken below VDDL's minimum. The flow puts clkdlybuf4s15_1 on every output port, and the start-up and average benches drive each analog control from that cell's transistor netlist.
 
 | Check | Figure | Run |
 |---|---|---|
-| self-checking bench, 491 calibrations from one seed (both ends of the range, beyond it, late comparator, unaligned releases, resets in mid-search and held long) | 0 failures | logic bench, RTL in Icarus |
-| reset test, clock undriven, stopped and running | 0 unknown outputs | logic bench, RTL in Icarus |
-| routed netlist against the RTL, 4000 cycles with random comp and resets | 0 mismatches | `make sar-lockstep`, in CI |
-| setup slack, worst of slow and fast | 16.63 ns | flow bench, routed layout |
-| hold slack, worst of slow and fast | 0.108 ns | flow bench, routed layout |
+| self-checking bench of zw_sar, 491 calibrations from one seed (both ends of the range, beyond it, late comparator, unaligned releases, resets in mid-search and held long) | 0 failures | logic bench, RTL in Icarus |
+| self-checking bench of zw_avg with an inverting behavioural integrator: every WIN, chop, overload bursts, MODE changes and resets in mid-window, consecutive windows against the total charge | 0 failures | logic bench, RTL in Icarus |
+| reset test of zw_logic, clock undriven, stopped and running | 0 unknown outputs | logic bench, RTL in Icarus |
+| routed netlist against the RTL, 30,300 cycles, whole windows at every WIN | 0 mismatches | `make sar-lockstep`, in CI |
+| setup slack, worst of slow and fast | 15.44 ns | flow bench, routed layout |
+| hold slack, worst of slow and fast | 0.093 ns | flow bench, routed layout |
 | detailed-routing violations | 0 | flow bench, routed layout |
 
 ## Model
