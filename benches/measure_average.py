@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, increasing, load, load_values  # noqa: E402
+
 IB = 10e-6
 IREF_RATIO = 1.25
 FS = 10e-6
@@ -26,63 +30,13 @@ SETTLED_SPAN = (0.2, 0.95)  # part of a cycle clear of the reference's switching
 BOUNDARY_LEAD = 20e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 # Input files
 
 def load_record(path):
-    """A wrdata table with wr_singlescale and wr_vecnames: name -> array, every column of COLUMNS."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path.name}: no data rows")
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path.name}:{number}: {len(words)} columns, header has {len(header)}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path.name}:{number}: not a number: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path.name}:{number}: nan or inf")
-        rows.append(row)
-    data = np.array(rows).T
-    table = {name: data[header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path.name}: time does not increase")
+    """The deck's wrdata table: name -> array, every column of COLUMNS, time increasing."""
+    table = load(path, COLUMNS)
+    increasing(table["time"], f"{Path(path).name} time")
     return table
-
-
-def load_values(path):
-    """'name = value' lines as ngspice's print writes them."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name}: missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path.name}: not a value: {line.strip()}") from None
-        if not equals or not math.isfinite(values[name.strip()]):
-            raise MeasureError(f"{path.name}: not a value: {line.strip()}")
-    for name in ("vdd_corner", "record_cycles", "period"):
-        if name not in values:
-            raise MeasureError(f"{path.name}: no {name}")
-    return values
 
 
 def load_records(path):
@@ -267,7 +221,7 @@ def check_record(record, claimed, supply, chop):
 def measure(folder, supply=None):
     """Per input: read-back input, chopped average and error. Returns a list of dicts."""
     folder = Path(folder)
-    values = load_values(folder / "avgblock_values.txt")
+    values = load_values(folder / "avgblock_values.txt", ("vdd_corner", "record_cycles", "period"))
     frame = load_records(folder / "avgblock_records.txt")
     table = load_record(folder / "avgblock.txt")
     if supply is None:

@@ -250,7 +250,7 @@ def test_missing_column_fails(tmp_path):
     text = (folder / "avgblock.txt").read_text().splitlines()
     kept = [" ".join(word for i, word in enumerate(line.split()) if i != 7) for line in text]
     (folder / "avgblock.txt").write_text("\n".join(kept) + "\n")
-    with pytest.raises(MeasureError, match="no column ibias"):
+    with pytest.raises(MeasureError, match="missing column ibias"):
         measure_average.measure(folder)
 
 
