@@ -47,7 +47,7 @@ The [datasheet](doc/datasheet.md) gives the pins, operating conditions, calibrat
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it (`.ci/run` on a clean clone of commit a12c8b4, which differs from this one only in the README and a comment; the run before it, of f2cdfdb, gave the same figures). The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and zw_logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
+Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml` as CI makes it (`.ci/run` on a clean clone of commit 7e1778f, which differs from this one only in this README and the plots of doc/ redrawn from that run; the runs of a12c8b4 and f2cdfdb gave the same figures). The core (zw_core: both squarers and the subtractor) is simulated as extracted from its layout, with capacitance; every other block is its schematic, with junction areas and estimated wire loads, and zw_logic runs as its routed netlist. signoff's table calls such a mixed netlist "schematic". The corner runs are without mismatch; the offset rows take 10 fixed-seed mismatch samples at each corner. The corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (3.6 V, 1.98 V, 105 C, low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
@@ -142,7 +142,7 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | Command | What it does |
 |---|---|
 | `make` | its own Python in build/venv (numpy, scipy, pytest, matplotlib), the drawn core's GDS, the routed zw_logic for d_cosim, the whole circuit's transfer on the 11 x 11 grid (doc/transfer.png) and a calibration by zw_logic at tt (doc/calibration.png) |
-| `make test` | build/venv, the layout, the routed zw_logic, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), 47 minutes and 211 CPU minutes on 8 cores, about 75 of them in the average bench |
+| `make test` | build/venv, the layout, the routed zw_logic, the tests, then `signoff run` on signoff/zarwatt.toml and signoff/zw_core.toml, the lock-step run, then the pending list; this is CI (.ci/run), 42 to 52 minutes and 178 to 211 CPU minutes on 8 cores in three runs, about 75 CPU minutes of it in the average bench |
 | `make plots` | the datasheet's transfer, nonlinearity, response and calibration plots from the last `make test` |
 | `make layout` | build/layout/zw_core.gds from layout/zw_core.tcl |
 | `make layout-png` | doc/zw_core_layout.png, by KLayout in batch |
