@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, case 20 came from the headroom bench's own data, and cases 21 and 22 from the cost of the whole-circuit benches. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, case 20 came from the headroom bench's own data, cases 21 and 22 from the cost of the whole-circuit benches, and case 23 from mismatch samples of the whole circuit. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The plan was reviewed before design work by reading the specification and the pl
      - medium
      - The whole-circuit DC sweeps clear the flag once the deck is read, with a tighter reltol (the failure note Linearity grid in gmin stepping).
      - linearity and headroom benches, 40 to 56 s of CPU a corner
+   * - 23
+     - Under mismatch the inputs feed through to the output and the trim removes none of it, while the documents claimed full cancellation.
+     - low
+     - Documents corrected; the resolution row names its step and the bandwidth row its ideal source.
+     - none, documents only
 
 Results of the review bench
 ---------------------------

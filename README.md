@@ -2,9 +2,9 @@
 
 zarwatt is a four-quadrant current-mode multiplier for SKY130 that gives Iout = Ix*Iy/IB for Ix and Iy of either sign up to 10 uA, with IB = 10 uA. It forms the instantaneous power of a bidirectional load-switch and charger channel, so it nulls its own output offset at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search. In averaging mode (MODE high) it integrates the product current on a capacitor, balances it cycle by cycle against a reference of 1.25 IB, and reports the signed average power of each window on AVG[15:0], with no charge lost between windows.
 
-The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every device of the translinear loop has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order loop error.
+The multiplier uses (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Each square comes from a pair of NMOS/PMOS dual-translinear loops, the technique of "Design of a high-linear, high-precision analog multiplier, free from body effect" (Sections 2 and 3.3). Every device of the translinear loop has its bulk tied to its own source, so the threshold terms cancel around the loop with no body effect. The two loops of a squarer are fed +Iin and -Iin, which cancels, as far as the two loops match, the drift of Kp/Kn over temperature and every odd-order loop error.
 
-Each loop hands the subtractor the sum of its two signal-device currents, IP + IN, from one copy of M12 and one copy of M10. The M10 copy is a PMOS from the loop's node S with its gate on the injection node, folded down into an NMOS diode sized like M12, because S sits above VMID at the fast hot corner. The sum holds no term linear in the injected current, so a DC error e of the input stage reaches the output only as e^2/(8 IB) at zero input, and the offset before trim is set by the loops, their copies and the subtractor mirror.
+Each loop hands the subtractor the sum of its two signal-device currents, IP + IN, from one copy of M12 and one copy of M10. The M10 copy is a PMOS from the loop's node S with its gate on the injection node, folded down into an NMOS diode sized like M12, because S sits above VMID at the fast hot corner. The sum holds no term linear in the injected current while the M12 and M10 copies match, so a DC error e of the input stage reaches the output only as e^2/(8 IB) at zero input, and the offset before trim is set by the loops, their copies and the subtractor mirror.
 
 ## Block diagram
 
@@ -53,7 +53,7 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 |---|---|---|---|---|---|
 | function, error at the four full-scale points | at most 10 % | 2.71 % | 5.07 % | 1.05 % | transfer |
 | nonlinearity | at most 2.5 % | 1.17 % | 0.92 % | 1.62 % | linearity |
-| resolution, 2 uA step at Ix = 10 uA | at most 25 % | 0.91 % | 3.67 % | 1.33 % | step |
+| resolution, Iy step from 0 to 2 uA at Ix = 10 uA | at most 25 % | 0.91 % | 3.67 % | 1.33 % | step |
 | offset after calibration, worst of 10 samples | at most 150 nA | 32 nA | 31 nA | 41 nA | startup |
 | offset before trim, 10 samples | reported | 15 to 582 nA | 31 to 712 nA | 5 to 479 nA | startup |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | startup |

@@ -2,7 +2,7 @@
 
 zarwatt is a four-quadrant current-mode multiplier IP for SKY130. It gives Iout = Ix*Iy/IB for input currents Ix and Iy of either sign up to 10 uA, with IB = 10 uA, so full scale is 10 uA in and 10 uA out. It forms the instantaneous power of a bidirectional load-switch and charger channel from a sensed current and a sensed voltage, and it nulls its own output offset once at start-up with a 6-bit trim DAC, a comparator and a successive-approximation search. In averaging mode it integrates the product current instead and reports the signed average power of each window as a 16-bit code.
 
-The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every device of the translinear loop (M5, M8, M10, M12) has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels the drift of Kp/Kn over temperature and every odd-order error of a loop.
+The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual-translinear loops ("Design of a high-linear, high-precision analog multiplier, free from body effect", Sections 2 and 3.3) and takes the difference, (Ix+Iy)^2 - (Ix-Iy)^2 = 4 Ix Iy. Every device of the translinear loop (M5, M8, M10, M12) has its bulk on its own source, NMOS in deep n-well and PMOS in n-wells of their own, so the thresholds cancel around each loop with no body effect. Each squarer is a balanced pair of loops fed +Iin and -Iin, which cancels, as far as the two loops match, the drift of Kp/Kn over temperature and every odd-order loop error.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ The core squares Ix+Iy and Ix-Iy in two pairs of body-effect-free NMOS/PMOS dual
 | VDDL | supply | 1.62 to 1.98 V | logic rail: zw_logic, the latch, the preamp loads, the level shifters' inputs |
 | VSS | ground | 0 V | one substrate ground for both rails |
 | IBIAS | current in | 10 uA sunk | reference of every bias current |
-| IX, IY | current in | -10 to +10 uA | positive into the pin, held by a diode biased at 15 uA, under 20 kOhm |
+| IX, IY | current in | -10 to +10 uA | positive into the pin, held by a diode biased at 15 uA, under 20 kOhm. The bandwidth row is given for an ideal current source; capacitance on IX or IY adds a pole with the pin's resistance and lowers it. |
 | VMID | voltage in | VDDA/2 | from outside; return of the load and the sense resistor, comparator reference |
 | IOUT | current out | -10 to +10 uA | positive out of the pin, into 2 kOhm res_high_po and 1 pF to VMID |
 | CLK | logic in | VDDL levels, 1 MHz | start-up clock |
@@ -56,13 +56,13 @@ The sign-off corners are tt (3.3 V, VDDL 1.8 V, 27 C), ss_cold (3.0 V, 1.62 V, -
 
 ## Performance
 
-Every transistor figure below comes from one whole sign-off run as CI makes it (`make test`, which calls `signoff run signoff/zarwatt.toml`). The core is simulated as extracted from its layout, with capacitance, and every other block as its schematic with junction areas and estimated wire loads; the start-up logic runs as its routed netlist through d_cosim. Corner runs are without mismatch. The offset rows take 10 fixed-seed mismatch samples at each corner, so min and max there span 30 parts. Typical is tt without mismatch, or the range of its 10 samples.
+Every transistor figure below comes from one whole sign-off run as CI makes it (`make test`, which calls `signoff run signoff/zarwatt.toml`). The core is simulated as extracted from its layout, with capacitance, and every other block as its schematic with junction areas and estimated wire loads; the start-up logic runs as its routed netlist through d_cosim. Corner runs are without mismatch. Mismatch between the loops leaves feedthrough of Ix and Iy, which the offset trim does not remove. Under mismatch the nonlinearity exceeds the 2.5 % limit and the error at full scale can exceed 10 %. The offset rows take 10 fixed-seed mismatch samples at each corner, so min and max there span 30 parts. Typical is tt without mismatch, or the range of its 10 samples.
 
 | Row | Limit | Min | Typical | Max | Worst at | Source |
 |---|---|---|---|---|---|---|
 | function, error at the four full-scale points | at most 10 % | 1.05 % | 2.71 % | 5.07 % | ss_cold | extracted core |
 | nonlinearity, Ix and Iy over +-10 uA | at most 2.5 % | 0.92 % | 1.17 % | 1.62 % | ff_hot | extracted core |
-| resolution, 2 uA Iy step at Ix = 10 uA | at most 25 % | 0.91 % | 0.91 % | 3.67 % | ss_cold | extracted core |
+| resolution, Iy step from 0 to 2 uA at Ix = 10 uA | at most 25 % | 0.91 % | 0.91 % | 3.67 % | ss_cold | extracted core |
 | offset after calibration | at most 150 nA | 0.9 nA | 1.0 to 32.2 nA | 41.3 nA | ff_hot, sample 4 | extracted core, 30 samples |
 | offset before trim (reported) | none | 4.6 nA | 15 to 582 nA | 712 nA | ss_cold | extracted core, 30 samples |
 | calibration time, reset release to DONE | at most 12 us | 10.95 us | 10.95 us | 10.95 us | every corner | extracted core, routed logic |
