@@ -654,6 +654,123 @@ def average(folder):
     return figures
 
 
+POWERUP_RAMPS = (2e-6, 50e-6)
+POWERUP_RAMP_TOLERANCE = 0.05
+POWERUP_SUPPLY_TOLERANCE = 1e-3
+POWERUP_PIN_ABOVE_VDDA = 0.01
+POWERUP_INPUT_START = 14e-6
+POWERUP_POINT = 3e-6
+POWERUP_READ = 1e-6
+POWERUP_READ_END = 0.1e-6
+POWERUP_POINTS = ((0, 0), (FS, FS), (FS, -FS), (-FS, -FS), (-FS, FS), (0, 0))
+POWERUP_INPUT_TOLERANCE = 0.01
+POWERUP_IBIAS_TOLERANCE = 0.01
+
+
+def first_rise(time, level, threshold, name, after=None):
+    """First instant, after the given one, at which level rises through threshold, interpolated."""
+    above = level > threshold
+    begin = 0 if after is None else int(np.searchsorted(time, after))
+    rising = np.flatnonzero(~above[begin:-1] & above[begin + 1:]) + begin
+    if rising.size == 0:
+        raise MeasureError(f"{name} never rises through {threshold:.3g} V")
+    n = rising[0]
+    return float(time[n] + (threshold - level[n]) * (time[n + 1] - time[n]) / (level[n + 1] - level[n]))
+
+
+def powerup_record(path, ramp, wait, vdda, vddl):
+    """Figures of one power-up record, checked against what the row claims of its inputs."""
+    name = path.name
+    table = load(path, ("time", "ix", "iy", "iref", "ibias", "iout", "vdda_v", "vddl_v", "rst_level",
+                        "done_level", "saturated_level", "code", "vbn"))
+    time = increasing(table["time"], f"{name} time")
+
+    for supply, final in (("vdda_v", vdda), ("vddl_v", vddl)):
+        if abs(table[supply][0]) > POWERUP_SUPPLY_TOLERANCE:
+            raise MeasureError(f"{name}: {supply} starts at {table[supply][0]:.4g} V, not from 0 V")
+        if abs(table[supply][-1] - final) > POWERUP_SUPPLY_TOLERANCE:
+            raise MeasureError(f"{name}: {supply} ends at {table[supply][-1]:.4g} V, not at {final:.4g} V")
+    up = [first_rise(time, table[supply], final - POWERUP_SUPPLY_TOLERANCE, f"{name} {supply}")
+          for supply, final in (("vdda_v", vdda), ("vddl_v", vddl))]
+    if max(abs(at - ramp) for at in up) > POWERUP_RAMP_TOLERANCE * ramp:
+        raise MeasureError(f"{name}: supplies up at {up[0] * 1e6:.3g} and {up[1] * 1e6:.3g} us, "
+                           f"not a ramp of {ramp * 1e6:g} us")
+    above = np.max(table["vbn"] - table["vdda_v"])
+    if above > POWERUP_PIN_ABOVE_VDDA:
+        raise MeasureError(f"{name}: the IBIAS pin rises {above * 1e3:.3g} mV above VDDA")
+
+    release = first_rise(time, table["rst_level"], vddl / 2, f"{name} RST_N")
+    if release - max(up) < wait:
+        raise MeasureError(f"{name}: RST_N released {(release - max(up)) * 1e6:.4g} us after the supplies are up, "
+                           f"under the {wait * 1e6:g} us wait")
+    done = first_rise(time, table["done_level"], vddl / 2, f"{name} DONE", after=release)
+    start = release + POWERUP_INPUT_START
+    if done >= start:
+        raise MeasureError(f"{name}: DONE rises {(done - release) * 1e6:.4g} us after release, "
+                           f"after the inputs start")
+    if time[-1] < start + len(POWERUP_POINTS) * POWERUP_POINT:
+        raise MeasureError(f"{name}: the record ends before its last point")
+    after = time >= done + 100e-9
+    codes = np.unique(np.round(table["code"][after]))
+    if codes.size != 1 or not 0 <= codes[0] <= 63:
+        raise MeasureError(f"{name}: trim code after DONE is not one code of 0 to 63: {codes.tolist()}")
+
+    errors, offsets = [], []
+    for index, (ix, iy) in enumerate(POWERUP_POINTS):
+        end = start + (index + 1) * POWERUP_POINT - POWERUP_READ_END
+        window = (end - POWERUP_READ, end)
+        read = {column: time_mean(time, table[column], *window) for column in ("ix", "iy", "iref", "ibias", "iout")}
+        for column, wanted in (("ix", ix), ("iy", iy)):
+            if abs(read[column] - wanted) > POWERUP_INPUT_TOLERANCE * FS:
+                raise MeasureError(f"{name}: {column} reads {read[column] * 1e6:.4f} uA in point {index}, "
+                                   f"not {wanted * 1e6:g} uA")
+        if abs(read["iref"] - IB) > POWERUP_IBIAS_TOLERANCE * IB:
+            raise MeasureError(f"{name}: the IBIAS reference reads {read['iref'] * 1e6:.4f} uA in point {index}, "
+                               f"not 10 uA")
+        if ix == 0 and iy == 0:
+            offsets.append(abs(read["iout"]))
+        else:
+            errors.append(abs(read["iout"] - ix * iy / IB))
+    return {"error_pct": max(errors) / FS * 100, "offset_after_na": max(offsets) * 1e9,
+            "code": float(codes[0]), "saturated": float(time_mean(time, table["saturated_level"], done + 1e-6,
+                                                                  time[-1]) > vddl / 2),
+            "cal_time_us": (done - release) * 1e6, "ibias_ua": read["ibias"] * 1e6}
+
+
+def powerup(folder):
+    """powerup_2.txt and powerup_50.txt: one power-up each, with VDDA, VDDL and the IBIAS reference
+    ramped from 0 V in 2 and in 50 us; columns time (s), ix, iy, iref (the reference behind the
+    IBIAS source's mirrors), ibias (the pin), iout (A), vdda_v, vddl_v, rst_level, done_level,
+    saturated_level, vbn (the IBIAS pin) (V) and code (the trim code).
+    powerup_values.txt: wait (s), how long RST_N stays low after both supplies are up.
+
+    After DONE, from POWERUP_INPUT_START after RST_N rises, the inputs step through POWERUP_POINTS,
+    POWERUP_POINT each, read over POWERUP_READ that ends POWERUP_READ_END before the next point. error_pct is the worst
+    |iout - ix*iy/IB| at the four full-scale points, % of FS, and offset_after_na the worst |iout| at
+    the zero points, over both records. A record fails unless its supplies rise from 0 V to the
+    corner's in its ramp, the pin stays below VDDA, RST_N rises at least the wait after both supplies
+    are up, DONE rises before the inputs start, and the inputs and the IBIAS reference read as
+    claimed. ibias_ua, the pin's own current at the last point, is reported.
+    """
+    wait = load_values(folder / "powerup_values.txt", ("wait",))["wait"]
+    if not wait > 0:
+        raise MeasureError("powerup_values.txt: wait is not positive")
+    supplies = [os.environ.get(name) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDL")]
+    if None in supplies:
+        raise MeasureError("SIGNOFF_VDD or SIGNOFF_VDDL is not set")
+    vdda, vddl = (float(value) for value in supplies)
+
+    figures = {}
+    for ramp in POWERUP_RAMPS:
+        label = f"{ramp * 1e6:g}"
+        record = powerup_record(folder / f"powerup_{label}.txt", ramp, wait, vdda, vddl)
+        figures.update({f"{key}_{label}": value for key, value in record.items()})
+    figures["error_pct"] = max(figures[f"error_pct_{ramp * 1e6:g}"] for ramp in POWERUP_RAMPS)
+    figures["offset_after_na"] = max(figures[f"offset_after_na_{ramp * 1e6:g}"] for ramp in POWERUP_RAMPS)
+    figures["wait_us"] = wait * 1e6
+    return figures
+
+
 BENCHES = {
     "transfer": transfer,
     "linearity": linearity,
@@ -665,6 +782,7 @@ BENCHES = {
     "power": power,
     "review": review,
     "average": average,
+    "powerup": powerup,
 }
 
 
