@@ -31,6 +31,14 @@ xnc0 nc0 vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.
 xnc1 vcp vcn nc0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpcd vcp vcp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* start-up: with vcn low every branch is off, the IBIAS pin among them, and nothing else leaves that state
+* xsu0 pulls su low while the pin sits at VDDA; running, it takes a trickle from vbn's small copy
+xsu0 su vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lifts su to VDDA once vbp conducts, which turns xsu2 off
+xsu1 su vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* feeds vcn while su is low
+xsu2 vcn su VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * bias lines run across the die
 cwn vbn VSS 50f
 cwcn vcn VSS 50f
