@@ -6,7 +6,7 @@
 * RST_N is held low for the wait after both supplies are up, as the datasheet's calibration section
 * states, and rises 50 ns after the next rising clock edge, the slowest alignment for the synchroniser.
 * tramp comes from benches/powerup.py, one run a ramp.
-.param wait=100u
+.param wait=20u
 .param release={(floor((tramp + wait)/1u + 1e-6) + 1)*1u + 50n}
 .csparam wait={wait}
 .csparam stop={release + 33u}

@@ -85,13 +85,14 @@ xpd16 VDDA pb vcp pb zw_trimdac_p16
 xpd4 VDDA pb vcp pb zw_trimdac_p4
 xpd2 VDDA pb vcp pb zw_trimdac_p2
 
-* NMOS bank, one PMOS unit into two NMOS units
+* NMOS bank, eight PMOS units into sixteen NMOS units
 * The diode in series lifts the feed's drain toward mid-rail, where the output units work.
 * With its drain at nb (0.75 V) the PMOS cell gives 11 % more at ff and 105 C, and the
 * fixed sink would be 77 nA strong there.
-xpn VDDA pb vcp nf zw_trimdac_p1
-xnl nf nf nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd VSS nb vcn nb zw_trimdac_n2
+* 320 nA charges nb's 80 gates within about 10 us of the bias starting; one unit took 75 us.
+xpn VDDA pb vcp nf zw_trimdac_p8
+xnl nf nf nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnd VSS nb vcn nb zw_trimdac_n16
 
 * binary weights, each steered to ocore or dumped
 xw0 VDDA pb vcp s0 zw_trimdac_p1

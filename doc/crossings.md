@@ -60,6 +60,17 @@ The start-up bench was run again at every crossing once the search ran in zw_sar
 
 The search ends at code 31 at every crossing and calibrates within 12 us everywhere. The three crossings with VDDL at 1.98 V still miss the project's row v18_rating, by about as much as with the search in the deck (the section Misses); the clkdlybuf4s15_1 output cell on cmp_clk gives faster clock edges than the deck's 5 ns source, which moved ff_hot_res_high from 2.005 to 2.025 V.
 
+## Power-up
+
+The power-up bench (VDDA, VDDL and the IBIAS reference ramped from 0 V in 2 us and in 50 us, RST_N released 20 us after the supplies are up, then zero and the four full-scale points) was run once at four crossings by `signoff sim benches/crossings.toml powerup --corner CROSSINGS -j 2`, with the drawn core extracted and every other block as its schematic. Both ramps gave the same figures to the digits shown at every crossing, so the table gives one row a crossing.
+
+| Crossing | Function error (%) | Offset after trim (nA) | Trim code | IBIAS pin (uA) |
+|---|---|---|---|---|
+| ss_cold_res_low | 5.06 pass | 19.7 pass | 31 | 10.000 |
+| ff_hot_3v0 | 1.15 pass | 14.5 pass | 31 | 10.018 |
+| ss_hot_3v0 | 3.03 pass | 16.9 pass | 31 | 10.005 |
+| ff_cold_3v6 | 2.52 pass | 5.3 pass | 31 | 10.068 |
+
 ## Blocks
 
 No row of the specification holds a block bench, so each block is judged on whether it still does its job:

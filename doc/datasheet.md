@@ -107,6 +107,8 @@ With both inputs at zero, zw_sar nulls the output offset once after reset. The c
 
 DONE rises ten clock cycles after a release just before a rising edge and eleven after one just past it. The start-up bench releases RST_N 50 ns after a rising edge. A low RST_N at any time returns every output to its reset state at once and restarts the search.
 
+At power-up, RST_N must stay low for at least 20 us after VDDA and VDDL have reached their final levels. zw_bias leaves its zero-current state by itself from any supply ramp: a start-up path feeds its NMOS cascode line while the IBIAS pin sits at VDDA and turns off once the cell conducts. The bias lines, the trim DAC's lines and the zero-input output then settle, within 10 nA of their final value in at most 8.3 us after a 2 us ramp ends and 1.5 us after a 50 us ramp (schematic blocks with the extracted core, `signoff sim signoff/zarwatt.toml powerup` at tt, ss_cold and ff_hot with RST_N held for 100 us). The power-up rows judge the whole circuit with RST_N released 20 us after the supplies are up.
+
 zw_sar is part of zw_logic (rtl/zw_logic.sv), which goes through the kit's stock OpenROAD flow on sky130hd, and the start-up bench runs its routed netlist in ngspice through d_cosim (Icarus Verilog), with each output driven by the flow's own output cell, clkdlybuf4s15_1, as a transistor netlist on VDDL.
 
 The plot below is the start-up bench at tt in the same sign-off run: the trim code, sense against VMID with the comparator's clock and decision, and the load current.
