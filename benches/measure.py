@@ -6,7 +6,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 IB = 10e-6
 FS = 10e-6
@@ -253,142 +252,107 @@ def noise(folder):
     return {"noise_na": math.sqrt(total) * 1e9, "negative_na": math.sqrt(negative) * 1e9}
 
 
-def settling_shape(time, zeta, wn):
-    """Remaining fraction of a unit step in wn^2/(s^2 + 2 zeta wn s + wn^2), 1 at time 0."""
-    if zeta < 1:
-        wd = wn * math.sqrt(1 - zeta**2)
-        return np.exp(-zeta * wn * time) * (np.cos(wd * time) + zeta * wn * time * np.sinc(wd * time / np.pi))
-
-    # Two real poles, written without overflow and continuous at zeta = 1
-    slow = wn * (zeta - math.sqrt(zeta**2 - 1))
-    spread = 2 * wn * math.sqrt(zeta**2 - 1) * time
-    ratio = np.ones_like(spread)
-    nonzero = spread > 0
-    ratio[nonzero] = -np.expm1(-spread[nonzero]) / spread[nonzero]
-    return np.exp(-slow * time) * (1 + slow * time * ratio)
+# Stability: every translinear loop at zero and the four full-scale inputs
+STABILITY_LOOPS = ("xs1_xa", "xs1_xb", "xs2_xa", "xs2_xb")
+STABILITY_POINTS = ((0.0, 0.0), (-FS, -FS), (FS, -FS), (FS, FS), (-FS, FS))
+STABILITY_INPUT_TOLERANCE = 0.01 * FS
+SUPPLY_TOLERANCE = 1e-3
+LOW_PHASE_RANGE = (-135.0, 45.0)
 
 
-def fit_zeta(time, value, t_step, name):
-    """Damping of the second-order step response that best fits value after t_step.
+def double_injection(tv, ti):
+    """Loop gain from the voltage and current injection ratios at one break (Middlebrook)."""
+    return (tv * ti - 1) / (tv + ti + 2)
 
-    The final value and the step size are solved linearly for each trial zeta and
-    wn. Several starts cover underdamped and overdamped responses.
+
+def loop_margin(frequency, loop, name):
+    """Crossover (Hz), phase margin (deg) and number of crossings of |T| = 1 of a loop gain T(f).
+
+    T is positive at low frequency for negative feedback, but for the lag of a dominant pole,
+    so its phase at the lowest frequency must lie within -135 to +45 deg, and |T| there above 1.
+    The phase is unwrapped from there. The crossover is the lowest frequency where |T| falls
+    through 1, interpolated in log f, and the margin 180 deg plus the phase there. Every pass
+    of |T| through 1 in the sweep counts as a crossing.
     """
-    after = time >= t_step
-    elapsed, value = time[after] - t_step, value[after]
-    if elapsed.size < 20:
-        raise MeasureError(f"{name}: fewer than 20 points after t_step")
-    length = elapsed[-1]
+    frequency = increasing(frequency, f"{name} frequency")
+    loop = np.asarray(loop)
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError(f"{name}: loop gain is not a number at some frequency")
+    magnitude = np.abs(loop)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"{name}: loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if not LOW_PHASE_RANGE[0] < phase[0] < LOW_PHASE_RANGE[1]:
+        raise MeasureError(f"{name}: phase {phase[0]:.4g} deg at the lowest frequency, not negative feedback")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{name}: |T| is {magnitude[0]:.3g} at the lowest frequency, no loop gain")
 
-    def residual(parameters):
-        shape = settling_shape(elapsed, parameters[0], 10 ** parameters[1] / length)
-        basis = np.column_stack((np.ones_like(shape), shape))
-        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
-        return basis @ coefficients - value, coefficients
-
-    bounds = ([0.02, math.log10(0.5)], [20.0, math.log10(1e4)])
-    starts = [(zeta, log_wn) for zeta in (0.1, 0.3, 0.6, 1.0, 2.0, 5.0)
-              for log_wn in (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)]
-    fits = [least_squares(lambda p: residual(p)[0], start, bounds=bounds) for start in starts]
-    best = min(fits, key=lambda fit: fit.cost)
-
-    error, (_, size) = residual(best.x)
-    if abs(size) < SMALLEST_STEP or np.sqrt(np.mean(error**2)) > 0.1 * abs(size):
-        raise MeasureError(f"{name}: no second-order step response after t_step")
-    return best.x[0]
-
-
-def phase_margin(zeta):
-    """Phase margin of the two-pole loop whose closed-loop damping is zeta, in degrees."""
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
+    level = np.log10(magnitude)
+    above = level > 0
+    crossings = int(np.count_nonzero(above[1:] != above[:-1]))
+    if crossings == 0:
+        raise MeasureError(f"{name}: |T| never falls to 1")
+    k = int(np.flatnonzero(~above)[0])
+    share = level[k - 1] / (level[k - 1] - level[k])
+    log_f = np.log10(frequency)
+    crossover = 10 ** (log_f[k - 1] + share * (log_f[k] - log_f[k - 1]))
+    phase_there = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return crossover, 180.0 + phase_there, crossings
 
 
-# Fractions of the step
-SETTLED_BAND = 0.005
-SMALLEST_OVERSHOOT = 0.01
-
-
-def overshoot(time, value, t_step, name):
-    """First peak beyond the final value over the step size, after t_step.
-
-    The level before the step is the record's first value and the final value the
-    mean over the last tenth of the time after t_step. The record must hold within
-    0.5 % of the step of the first over the first half of the time before t_step,
-    and of the final over the last quarter of the time after it. Returns the peak
-    of the first excursion beyond the final value that exceeds 1 % of the step, or
-    else the largest excursion (0 if none), as a fraction of the step.
-    """
-    after = time >= t_step
-    elapsed, tail = time[after] - t_step, value[after]
-    if elapsed.size < 20 or time[0] >= t_step:
-        raise MeasureError(f"{name}: no points before t_step or fewer than 20 after")
-    final = np.mean(tail[elapsed >= 0.9 * elapsed[-1]])
-    size = final - value[0]
-    if abs(size) < SMALLEST_STEP:
-        raise MeasureError(f"{name}: step {size:.3g} V is under 1 uV")
-    band = SETTLED_BAND * abs(size)
-    # The input edge starts before t_step, its middle, and the node follows at once
-    early = time <= time[0] + 0.5 * (t_step - time[0])
-    if np.any(np.abs(value[early] - value[0]) > band):
-        raise MeasureError(f"{name}: not level within 0.5 % of the step before the input edge")
-    if np.any(np.abs(tail[elapsed >= 0.75 * elapsed[-1]] - final) > band):
-        raise MeasureError(f"{name}: not settled within 0.5 % of the step by the end of the record")
-
-    beyond = (tail - final) / size
-    peaks = []
-    start = None
-    for index, above in enumerate(np.append(beyond > 0, False)):
-        if above and start is None:
-            start = index
-        elif not above and start is not None:
-            peaks.append(beyond[start:index].max())
-            start = None
-    measurable = [peak for peak in peaks if peak >= SMALLEST_OVERSHOOT]
-    return measurable[0] if measurable else max(peaks, default=0.0)
-
-
-def overshoot_zeta(fraction, name):
-    """Damping of the second-order step response with this overshoot."""
-    if not 0 < fraction < 1:
-        raise MeasureError(f"{name}: overshoot {fraction * 100:.3g} % is not that of a damped loop")
-    logarithm = math.log(fraction)
-    return -logarithm / math.sqrt(math.pi**2 + logarithm**2)
+def check_supply(vdda, name):
+    """A read-back VDDA against the corner's, from SIGNOFF_VDD."""
+    corner = os.environ.get("SIGNOFF_VDD")
+    if corner is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    if abs(vdda - float(corner)) > SUPPLY_TOLERANCE:
+        raise MeasureError(f"{name}: VDDA reads {vdda:.4g} V, not the corner's {float(corner):.4g} V")
 
 
 def stability(folder):
-    """stability_0.txt, stability_1.txt, ... (or a lone stability.txt): columns time (s) and node (V).
+    """loop_P_LOOP.txt for each input point P of STABILITY_POINTS and each LOOP of STABILITY_LOOPS:
+    columns frequency (Hz), tv_re, tv_im, ti_re and ti_im, the voltage and current injection
+    ratios at the break between the loop's node y and its level-shift follower's gate.
 
-    stability_values.txt: t_step (s), the middle of the input edge, shared by every
-    record. Each record is fitted by a second-order step response after t_step
-    (see fit_zeta), and where its overshoot is 1 % of the step or more, that
-    overshoot gives a second zeta; the lower of the two phase margins of a two-pole
-    loop is the record's. A record fails with a step under 1 uV, a fit residual
-    over 10 % of the step, or a level that moves more than 0.5 % of the step well
-    before t_step or near its end (see overshoot). The numbers must run from 0
-    without a gap. phase_margin_deg, zeta, worst_record (its number) and
-    overshoot_pct are those of the worst record.
+    stability_values.txt: trim_code, the code that the trim search set, and for each point P
+    vdda_P (V), ix_P and iy_P (A, the input pins' ammeters) and code_P, the code read back from
+    the trim pins. The inputs must be the point's within 1 % of full scale, the codes the trim
+    code, and VDDA the corner's. Each record's loop gain is read by loop_margin.
+    phase_margin_deg is the least margin, and crossover_mhz, worst_loop (index into
+    STABILITY_LOOPS) and worst_input (index into STABILITY_POINTS) are that record's;
+    most_crossings is the largest number of crossings of |T| = 1 in any record. Each record's
+    margin and crossover are printed too.
     """
-    numbered = sorted(folder.glob("stability_[0-9]*.txt"), key=lambda path: int(path.stem.split("_")[1]))
-    lone = folder / "stability.txt"
-    if numbered and lone.exists():
-        raise MeasureError("both stability.txt and stability_N.txt")
-    paths = numbered or [lone]
-    if [path.name for path in numbered] != [f"stability_{i}.txt" for i in range(len(numbered))]:
-        raise MeasureError("stability_N.txt do not run from 0 without a gap")
-    t_step = load_values(folder / "stability_values.txt", ("t_step",))["t_step"]
+    names = ["trim_code"] + [f"{what}_{point}" for point in range(len(STABILITY_POINTS))
+                             for what in ("vdda", "ix", "iy", "code")]
+    values = load_values(folder / "stability_values.txt", names)
+    code = values["trim_code"]
+    if code != round(code) or not 0 <= code <= 63:
+        raise MeasureError(f"stability_values.txt: trim code {code:g} is not one of 0 to 63")
+    for point, wanted in enumerate(STABILITY_POINTS):
+        check_supply(values[f"vdda_{point}"], f"point {point}")
+        if values[f"code_{point}"] != code:
+            raise MeasureError(f"point {point}: the trim pins read code {values[f'code_{point}']:g}, not {code:g}")
+        for what, current in zip(("ix", "iy"), wanted):
+            read = values[f"{what}_{point}"]
+            if abs(read - current) > STABILITY_INPUT_TOLERANCE:
+                raise MeasureError(f"point {point}: {what} reads {read * 1e6:.4g} uA, not {current * 1e6:.4g} uA")
 
+    figures = {}
     records = []
-    for number, path in enumerate(paths):
-        table = load(path, ("time", "node"))
-        time = increasing(table["time"], f"{path.name} time")
-        zetas = [fit_zeta(time, table["node"], t_step, path.name)]
-        fraction = overshoot(time, table["node"], t_step, path.name)
-        if fraction >= SMALLEST_OVERSHOOT:
-            zetas.append(overshoot_zeta(fraction, path.name))
-        zeta = min(zetas, key=phase_margin)
-        records.append((phase_margin(zeta), zeta, number, fraction))
-    margin, zeta, number, fraction = min(records)
-    return {"phase_margin_deg": margin, "zeta": zeta, "worst_record": number, "overshoot_pct": fraction * 100}
+    for point in range(len(STABILITY_POINTS)):
+        for index, loop in enumerate(STABILITY_LOOPS):
+            name = f"loop_{point}_{loop}.txt"
+            table = load(folder / name, ("frequency", "tv_re", "tv_im", "ti_re", "ti_im"))
+            gain = double_injection(table["tv_re"] + 1j * table["tv_im"], table["ti_re"] + 1j * table["ti_im"])
+            crossover, margin, crossings = loop_margin(table["frequency"], gain, name)
+            figures[f"margin_{point}_{loop}_deg"] = margin
+            figures[f"crossover_{point}_{loop}_mhz"] = crossover / 1e6
+            records.append((margin, crossover, index, point, crossings))
+    margin, crossover, index, point, _ = min(records)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossover / 1e6, "worst_loop": index,
+            "worst_input": point, "most_crossings": max(record[4] for record in records),
+            "trim_code": code, **figures}
 
 
 def headroom(folder):

@@ -401,193 +401,205 @@ def test_noise_on_ngspice_output(tmp_path):
     assert figures["negative_na"] > 0
 
 
-# Stability
+# Stability: T = A0 / ((1 + s/p1)(1 + s/p2)), whose crossover and margin are known in closed form
 
-WN = 2 * math.pi * 20e6
-# A zero at 1.6335 wn on zeta 0.55 peaks at 16.3 %, the overshoot of zeta 0.5
-ZERO_ZETA, ZERO = 0.55, 1.6335 * WN
-
-
-def second_order_record(path, zeta, wn=WN, t_step=1e-6, size=0.05, zero=None, drift=0.0):
-    edge = t_step + np.geomspace(1e-11, 0.5e-6, 500)
-    time = np.unique(np.concatenate((np.linspace(0, 1.5e-6, 300), edge)))
-    elapsed = np.clip(time - t_step, 0, None)
-    if zeta < 1:
-        wd = wn * math.sqrt(1 - zeta**2)
-        ringing = np.cos(wd * elapsed) + zeta * wn / wd * np.sin(wd * elapsed)
-        remaining = np.exp(-zeta * wn * elapsed) * ringing
-        if zero is not None:
-            remaining -= wn**2 / (wd * zero) * np.exp(-zeta * wn * elapsed) * np.sin(wd * elapsed)
-    else:
-        fast, slow = (wn * (zeta + sign * math.sqrt(zeta**2 - 1)) for sign in (1, -1))
-        remaining = (fast * np.exp(-slow * elapsed) - slow * np.exp(-fast * elapsed)) / (fast - slow)
-    write_table(path, time=time, node=1.2 + size * (1 - remaining + drift * elapsed / 0.5e-6))
+FREQUENCY = np.logspace(3, 9, 241)
+VDD = 3.3
 
 
-def zero_record(path, size=0.05):
-    second_order_record(path, ZERO_ZETA, size=size, zero=ZERO)
+def two_pole(frequency, gain, pole1, pole2):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
 
 
-def phase_margin_expected(zeta):
-    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta**4) - 2 * zeta**2)))
+def two_pole_answer(gain, pole1, pole2):
+    """|T| = 1 as a quadratic in f^2, and 180 deg less both poles' phase there."""
+    a = 1 / (pole1**2 * pole2**2)
+    b = 1 / pole1**2 + 1 / pole2**2
+    c = 1 - gain**2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+    return crossover, margin
 
 
-@pytest.mark.parametrize("size", [0.05, -0.01])
-def test_stability_underdamped(tmp_path, size):
-    second_order_record(tmp_path / "stability.txt", 0.5, size=size)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
+def injection_ratios(loop, split=3.0):
+    """Tv and Ti of a break with the driving impedance 1/split of the loading one: a
+    transconductance gm from the loading side to the driving side gives T = gm Za Zb/(Za + Zb),
+    Tv = gm Za + Za/Zb and Ti = gm Zb + Zb/Za."""
+    forward = loop * (1 + split) / split
+    return forward + 1 / split, forward * split + split
+
+
+def write_record(path, loop, split=3.0, frequency=FREQUENCY):
+    tv, ti = injection_ratios(loop, split)
+    write_table(path, frequency=frequency, tv_re=tv.real, tv_im=tv.imag, ti_re=ti.real, ti_im=ti.imag)
+
+
+def write_stability(folder, loops=None, code=31, vdda=VDD, inputs=None):
+    """Every record of the bench, each loop the same two-pole T unless loops maps (point, loop) to another."""
+    loops = loops or {}
+    for point in range(len(measure.STABILITY_POINTS)):
+        for loop in measure.STABILITY_LOOPS:
+            gain = loops.get((point, loop), two_pole(FREQUENCY, 2000.0, 5e3, 20e6))
+            write_record(folder / f"loop_{point}_{loop}.txt", gain)
+    values = {"trim_code": code}
+    for point, (ix, iy) in enumerate(inputs or measure.STABILITY_POINTS):
+        values.update({f"vdda_{point}": vdda, f"ix_{point}": ix, f"iy_{point}": iy, f"code_{point}": code})
+    write_values(folder / "stability_values.txt", **values)
+
+
+@pytest.fixture
+def corner_supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_double_injection_gives_loop_gain():
+    loop = two_pole(FREQUENCY, 2000.0, 5e3, 10e6)
+    for split in (0.01, 1.0, 30.0):
+        assert np.allclose(measure.double_injection(*injection_ratios(loop, split)), loop, rtol=1e-9)
+
+
+@pytest.mark.parametrize("pole2", [3e6, 10e6, 30e6])
+def test_loop_margin_two_pole(pole2):
+    crossover, margin, crossings = measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, 2000.0, 5e3, pole2), "t")
+    expected_crossover, expected_margin = two_pole_answer(2000.0, 5e3, pole2)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)
+    assert crossings == 1
+
+
+def test_loop_margin_catches_factor_two():
+    one = measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, 2000.0, 5e3, 10e6), "t")
+    two = measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, 4000.0, 5e3, 10e6), "t")
+    assert two[0] / one[0] > 1.3
+    assert one[1] - two[1] > 8
+
+
+def test_loop_margin_catches_swapped_phase():
+    loop = two_pole(FREQUENCY, 2000.0, 5e3, 10e6)
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.loop_margin(FREQUENCY, -loop, "t")
+    # A phase of the wrong sign would read lead as lag: the margin would be 180 deg plus the lag
+    crossover, margin, _ = measure.loop_margin(FREQUENCY, np.conj(loop), "t")
+    assert margin > 180
+
+
+def test_loop_margin_reports_every_crossing():
+    """A sharp resonance past the crossover lifts |T| above 1 again: three crossings, the first one read."""
+    frequency = np.logspace(3, 9, 1201)
+    s = 2j * math.pi * frequency
+    resonance = 2 * math.pi * 40e6
+    peak = resonance**2 / (s**2 + 0.02 * resonance * s + resonance**2)
+    loop = two_pole(frequency, 2000.0, 5e3, 10e6) * peak
+    crossover, margin, crossings = measure.loop_margin(frequency, loop, "t")
+    expected_crossover, _ = two_pole_answer(2000.0, 5e3, 10e6)
+    assert crossover == pytest.approx(expected_crossover, rel=0.05)
+    assert crossings == 3
+
+
+def test_loop_margin_fails_without_crossover():
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, 1e8, 5e3, 10e9), "t")
+
+
+def test_loop_margin_fails_without_gain():
+    with pytest.raises(MeasureError, match="no loop gain"):
+        measure.loop_margin(FREQUENCY, two_pole(FREQUENCY, 0.5, 5e3, 10e6), "t")
+
+
+def test_loop_margin_fails_on_nan():
+    loop = two_pole(FREQUENCY, 2000.0, 5e3, 10e6)
+    loop[100] = complex(math.nan, 0)
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.loop_margin(FREQUENCY, loop, "t")
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_reads_every_record(tmp_path):
+    write_stability(tmp_path)
     figures = measure.stability(tmp_path)
-    assert figures["zeta"] == pytest.approx(0.5, abs=0.005)
-    assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
-    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
-    assert figures["worst_record"] == 0
+    expected_crossover, expected_margin = two_pole_answer(2000.0, 5e3, 20e6)
+    assert figures["phase_margin_deg"] == pytest.approx(expected_margin, abs=0.3)
+    assert figures["crossover_mhz"] == pytest.approx(expected_crossover / 1e6, rel=0.01)
+    assert figures["most_crossings"] == 1
+    assert figures["trim_code"] == 31
+    assert len([name for name in figures if name.startswith("margin_")]) == 20
 
 
-@pytest.mark.parametrize("size", [0.05, -0.01])
-def test_stability_follows_overshoot(tmp_path, size):
-    zero_record(tmp_path / "stability_0.txt", size=size)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    table = measure.load(tmp_path / "stability_0.txt")
-    fitted = measure.fit_zeta(table["time"], table["node"], 1e-6, "stability_0.txt")
-    assert measure.phase_margin(fitted) > 60
+@pytest.mark.usefixtures("corner_supply")
+@pytest.mark.parametrize("first", [True, False])
+def test_stability_picks_worst(tmp_path, first):
+    weak, strong = two_pole(FREQUENCY, 2000.0, 5e3, 5e6), two_pole(FREQUENCY, 2000.0, 5e3, 40e6)
+    low, high = ((1, "xs1_xa"), (3, "xs2_xb")) if first else ((3, "xs2_xb"), (1, "xs1_xa"))
+    write_stability(tmp_path, {low: weak, high: strong})
     figures = measure.stability(tmp_path)
-    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
-    assert figures["zeta"] == pytest.approx(0.5, abs=0.005)
-    assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
+    assert figures["phase_margin_deg"] == pytest.approx(two_pole_answer(2000.0, 5e3, 5e6)[1], abs=0.3)
+    assert figures["worst_input"] == low[0]
+    assert figures["worst_loop"] == measure.STABILITY_LOOPS.index(low[1])
 
 
-def test_stability_overdamped(tmp_path):
-    second_order_record(tmp_path / "stability.txt", 2.0, wn=2 * math.pi * 100e6)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    figures = measure.stability(tmp_path)
-    assert figures["zeta"] == pytest.approx(2.0, rel=0.02)
-    assert figures["phase_margin_deg"] == pytest.approx(phase_margin_expected(2.0), abs=0.5)
-    assert figures["overshoot_pct"] < 1
-
-
-def test_phase_margin_formula():
-    assert measure.phase_margin(0.5) == pytest.approx(51.83, abs=0.01)
-    assert measure.phase_margin(0.7) == pytest.approx(65.16, abs=0.01)
-
-
-def test_overshoot_zeta_formula():
-    assert measure.overshoot_zeta(0.163, "record") == pytest.approx(0.5, abs=0.001)
-    assert measure.overshoot_zeta(0.0432, "record") == pytest.approx(0.707, abs=0.001)
-
-
-@pytest.mark.parametrize("fraction", [0.0, 1.0, 1.5])
-def test_overshoot_zeta_fails_outside_damped_range(fraction):
-    with pytest.raises(MeasureError, match="not that of a damped loop"):
-        measure.overshoot_zeta(fraction, "record")
-
-
-@pytest.mark.parametrize("zetas", [(0.7, 0.4, 0.9), (0.4, 0.9, 0.7)])
-def test_stability_picks_worst(tmp_path, zetas):
-    for i, zeta in enumerate(zetas):
-        second_order_record(tmp_path / f"stability_{i}.txt", zeta)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    figures = measure.stability(tmp_path)
-    assert figures["zeta"] == pytest.approx(0.4, abs=0.005)
-    assert figures["phase_margin_deg"] == pytest.approx(phase_margin_expected(0.4), abs=0.5)
-    assert figures["worst_record"] == zetas.index(0.4)
-
-
-@pytest.mark.parametrize("zero_first", [True, False])
-def test_stability_picks_worst_by_overshoot(tmp_path, zero_first):
-    # The fit alone reads about 63 deg for the record with the zero, above 55.6 deg of zeta 0.55
-    records = [zero_record, lambda path: second_order_record(path, 0.55)]
-    if not zero_first:
-        records.reverse()
-    for i, record in enumerate(records):
-        record(tmp_path / f"stability_{i}.txt")
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    figures = measure.stability(tmp_path)
-    assert figures["worst_record"] == (0 if zero_first else 1)
-    assert figures["phase_margin_deg"] == pytest.approx(51.8, abs=0.3)
-    assert figures["overshoot_pct"] == pytest.approx(16.3, abs=0.1)
-
-
-def test_stability_fails_on_gap(tmp_path):
-    for i in (0, 2):
-        second_order_record(tmp_path / f"stability_{i}.txt", 0.5)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="gap"):
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_on_missing_record(tmp_path):
+    write_stability(tmp_path)
+    (tmp_path / "loop_4_xs2_xb.txt").unlink()
+    with pytest.raises(MeasureError, match="loop_4_xs2_xb.txt: missing"):
         measure.stability(tmp_path)
 
 
-def test_stability_fails_without_step(tmp_path):
-    second_order_record(tmp_path / "stability_0.txt", 0.5, size=0.0)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="no second-order step"):
-        measure.stability(tmp_path)
-
-
-def test_stability_fails_on_tiny_step(tmp_path):
-    second_order_record(tmp_path / "stability_0.txt", 0.5, size=0.5e-6)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="no second-order step"):
-        measure.stability(tmp_path)
-
-
-def test_stability_fails_on_oscillation(tmp_path):
-    time = np.linspace(0, 2e-6, 2001)
-    v = 1.2 + 0.01 * np.sign(np.sin(2 * np.pi * 5e6 * np.clip(time - 1e-6, 0, None)))
-    write_table(tmp_path / "stability_0.txt", time=time, node=v)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="no second-order step"):
-        measure.stability(tmp_path)
-
-
-@pytest.mark.parametrize("drift", [0.05, -0.05])
-def test_stability_fails_when_not_settled(tmp_path, drift):
-    second_order_record(tmp_path / "stability_0.txt", 0.5)
-    second_order_record(tmp_path / "stability_1.txt", 0.5, drift=drift)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="stability_1.txt: not settled"):
-        measure.stability(tmp_path)
-
-
-def test_stability_fails_when_moving_before_step(tmp_path):
-    time = np.linspace(0, 1.5e-6, 1501)
-    elapsed = np.clip(time - 1e-6, 0, None)
-    v = 1.2 + 0.001 * time / 1e-6 + 0.05 * (1 - np.exp(-elapsed / 20e-9))
-    write_table(tmp_path / "stability_0.txt", time=time, node=v)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="not level"):
-        measure.stability(tmp_path)
-
-
-def test_stability_accepts_response_to_the_edge(tmp_path):
-    # The input edge starts before its middle t_step, so the node may move just before it
-    second_order_record(tmp_path / "stability_0.txt", 0.5)
-    table = measure.load(tmp_path / "stability_0.txt")
-    lead = (table["time"] > 0.98e-6) & (table["time"] < 1e-6)
-    table["node"][lead] += 0.02 * 0.05 * (table["time"][lead] - 0.98e-6) / 0.02e-6
-    write_table(tmp_path / "stability_0.txt", **table)
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    assert measure.stability(tmp_path)["phase_margin_deg"] == pytest.approx(51.8, abs=0.5)
-
-
-def test_stability_fails_without_records(tmp_path):
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="missing"):
-        measure.stability(tmp_path)
-
-
-def test_stability_fails_without_step_time(tmp_path):
-    second_order_record(tmp_path / "stability_0.txt", 0.5)
-    with pytest.raises(MeasureError, match="stability_values.txt: missing"):
-        measure.stability(tmp_path)
-
-
-@pytest.mark.parametrize("line", ["1.6e-06 0.5 0.5", "1.6e-06 x", "1.6e-06 nan"])
+@pytest.mark.usefixtures("corner_supply")
+@pytest.mark.parametrize("line", ["1e3 1 2 3", "1e3 1 2 3 x", "1e3 nan 0 1 0"])
 def test_stability_fails_on_garbled_record(tmp_path, line):
-    for i in range(2):
-        second_order_record(tmp_path / f"stability_{i}.txt", 0.5)
-    path = tmp_path / "stability_1.txt"
+    write_stability(tmp_path)
+    path = tmp_path / "loop_2_xs1_xb.txt"
     path.write_text(path.read_text() + line + "\n")
-    write_values(tmp_path / "stability_values.txt", t_step=1e-6)
-    with pytest.raises(MeasureError, match="stability_1.txt"):
+    with pytest.raises(MeasureError, match="loop_2_xs1_xb.txt"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_without_crossover(tmp_path):
+    write_stability(tmp_path, {(0, "xs1_xb"): two_pole(FREQUENCY, 1e8, 5e3, 10e9)})
+    with pytest.raises(MeasureError, match="loop_0_xs1_xb.txt: .*never falls"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_on_wrong_input(tmp_path):
+    inputs = list(measure.STABILITY_POINTS)
+    inputs[2] = (FS, 0.0)
+    write_stability(tmp_path, inputs=inputs)
+    with pytest.raises(MeasureError, match="point 2: iy"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_on_code_not_applied(tmp_path):
+    write_stability(tmp_path)
+    path = tmp_path / "stability_values.txt"
+    path.write_text(path.read_text().replace("code_3 = 31", "code_3 = 32"))
+    with pytest.raises(MeasureError, match="point 3: the trim pins"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_on_other_supply(tmp_path):
+    write_stability(tmp_path, vdda=3.0)
+    with pytest.raises(MeasureError, match="not the corner"):
+        measure.stability(tmp_path)
+
+
+def test_stability_fails_without_corner_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write_stability(tmp_path)
+    with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
+        measure.stability(tmp_path)
+
+
+@pytest.mark.usefixtures("corner_supply")
+def test_stability_fails_without_values(tmp_path):
+    write_stability(tmp_path)
+    (tmp_path / "stability_values.txt").unlink()
+    with pytest.raises(MeasureError, match="stability_values.txt: missing"):
         measure.stability(tmp_path)
 
 
