@@ -20,7 +20,7 @@ set size(rc)   {12 2 1}
 set size(rm)   {12 6 1}
 set size(lr)   {8 4 1}
 set size(ld)   {12 8 1}
-set size(rz)   {1 12}
+set size(rz)   {0.6 12}
 set size(rs)   {0.35 11.5 12}  ;# shift resistor: W, L, segments in series
 set size(cb)   {15 15}
 set size(cc)   {40 40}

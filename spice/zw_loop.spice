@@ -54,8 +54,11 @@ xcb bw fg sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * feed device, 3 IB at zero input and 5.5 IB at the edge of the range
 xmf s fg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
-* dominant pole at y, series resistor adds a zero near the crossover
-* 1.6 pF: 1 pF left 47 deg at ff_hot once the M10 copy loaded S.
-xrz y yc VSS sky130_fd_pr__res_high_po w=1 l=12
+* dominant pole at y, series resistor adds a zero under the crossover
+* About 7 kOhm, 0.6 um wide to keep the feed row's height: the zero must lead where xmf runs at 5.5 IB
+* and the crossover nears the poles at S and fg (ff_hot). More resistance lifts the gain above the zero,
+* which takes the crossover into those poles where gm and resistors are both high (ss_cold).
+xrz y yc VSS sky130_fd_pr__res_high_po w=0.6 l=12
+* 3.2 pF keeps the crossover under the poles at S and fg; a larger one narrows the bandwidth from Iy
 xcc yc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 .ends
