@@ -63,7 +63,7 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 | headroom margin | at least 0 mV | 530 mV | 245 mV | 1095 mV | headroom |
 | gain's supply sensitivity at the corner supply (reported) | none | 0.97 %/V | 1.14 %/V | 0.84 %/V | headroom |
 | supply at which an output has moved 1 uA (reported) | none | 2.46 V | 2.69 V | 2.24 V | headroom |
-| stability, worst loop and input | at least 45 deg | 63.5 deg | 66.5 deg | 57.6 deg | stability |
+| stability, loop gain of the worst loop and input | at least 45 deg | 56.4 deg | 52.1 deg | 52.9 deg | stability, `signoff sim` (below) |
 | model agreement, nonlinearity | at most 0.5 pp | 0.008 pp | | | model, against the transistors |
 | model nonlinearity (the project's row model_nonlinearity) | at most 2.5 % | 1.16 % | | | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.44 % | 0.30 % | 0.57 % | model |
@@ -75,6 +75,8 @@ Every figure below comes from one whole run of `signoff run signoff/zarwatt.toml
 | 1.8 V device stress (the project's row v18_rating) | at most 1.98 V | 1.85 V | 1.67 V | 2.03 V, missed | startup |
 
 The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points and reads both inputs back from their ammeters. Its first version, a transient ramp, never applied Iy (the failure note Headroom bench that never applied Iy); the honest sweep missed the row at ff_hot by 395 mV, because each loop's feedback node followed VDDA, and the loop's level shift was changed to mend it (the failure note Loop supply window). The whole-circuit DC sweeps clear ngspice's HSPICE flag once the deck is read, which takes the linearity bench from 205 to 325 s of CPU a corner to 40 to 54 s and the headroom bench to 48 to 56 s (the failure note Linearity grid in gmin stepping).
+
+The stability bench opens each translinear loop at the gate of its level-shift follower in a copy of the extracted core and reads the loop gain in AC by double injection, for the four loops at zero and the four full-scale inputs. Its row comes from `signoff sim signoff/zarwatt.toml stability --corner CORNER` on the present loop, not from the CI run above, which was made with the loop's earlier 1 um wide zero resistor (the failure note Loop phase margin at -20 uA). With the present 0.6 um resistor the bandwidth row reads 6.20, 6.41 and 6.12 MHz at tt, ss_cold and ff_hot, and the other rows, rerun at their worst corners, did not move.
 
 The latch's inner nodes overshoot VDDL at its clock edges, and at ff_hot, where the limit equals VDDL, that misses the project's row v18_rating after three recorded attempts (the failure note Latch overshoot). The row carries out_of_reach with the records of those three attempts (doc/attempts/) and stays on signoff/pending, which CI prints, beside the averaging row avg_power and two averaging items. The crossings of the specification's ranges (the note Crossing corners) were run once outside CI; they miss only that row, at the three crossings with VDDL at 1.98 V.
 

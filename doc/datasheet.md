@@ -72,7 +72,7 @@ Every transistor figure below comes from one whole sign-off run as CI makes it (
 | headroom margin at the corner supply | at least 0 mV | 245 mV | 530 mV | 1095 mV | ss_cold | extracted core |
 | gain's supply sensitivity at the corner supply (reported) | none | 0.84 %/V | 0.97 %/V | 1.14 %/V | ss_cold | extracted core |
 | supply at which an output has moved 1 uA (reported) | none | 2.24 V | 2.46 V | 2.69 V | ss_cold | extracted core |
-| stability, worst loop and input | at least 45 deg | 57.6 deg | 63.5 deg | 66.5 deg | ff_hot | extracted core |
+| stability, loop gain of the worst loop and input | at least 45 deg | 52.1 deg | 56.4 deg | 56.4 deg | ss_cold | extracted core, stability bench |
 | model agreement, nonlinearity | at most 0.5 pp | | 0.008 pp | | tt | model against extracted core |
 | model nonlinearity, model_nonlinearity (the project's row) | at most 2.5 % | | 1.16 % | | tt | model |
 | THD, Ix = 10 uA, Iy 20 uA p-p (stretch; the model is quasi-static, no frequency enters it) | at most 1 % | 0.30 % | 0.44 % | 0.57 % | ff_hot | model |
@@ -87,7 +87,7 @@ The drawn core signs off on its own (`signoff run signoff/zw_core.toml`, the sam
 
 Power is that of the analog blocks after calibration, from the power bench. The logic adds about 6.8 uW at 1 MHz, an estimate by OpenROAD's report_power on the routed zw_logic at the typical Liberty with the inputs toggling at 10 % (`make logic-power`).
 
-The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points, with both inputs read back from their ammeters. All four outputs stay within 1 % of full scale of their value at the top of the sweep down to 2.77 V at tt, 2.76 V at ss_cold and 2.51 V at ff_hot, and the gain changes by 0.8 to 1.2 % per volt near the corner supply. Each loop's level-shift follower has its well lifted above its source by a current that grows with VDDA, which keeps M8 and its sink in saturation over that range (the failure note Loop supply window). The stability row is the phase margin of a second-order response with the overshoot of the worst record, a 0.5 uA Iy step at zero and at the four full-scale inputs, read at every loop's feedback node.
+The headroom bench sweeps VDDA by `.dc` from the corner supply plus 0.4 V down to 2.0 V at the four full-scale points, with both inputs read back from their ammeters. All four outputs stay within 1 % of full scale of their value at the top of the sweep down to 2.77 V at tt, 2.76 V at ss_cold and 2.51 V at ff_hot, and the gain changes by 0.8 to 1.2 % per volt near the corner supply. Each loop's level-shift follower has its well lifted above its source by a current that grows with VDDA, which keeps M8 and its sink in saturation over that range (the failure note Loop supply window). The stability row is the phase margin of each translinear loop's gain in AC, with the loop opened at the gate of its level-shift follower in the extracted core and read by double injection, worst of the four loops at zero and at the four full-scale inputs. The whole analog block runs at the trim code that the DC benches use, with 0.5 pF on IX and IY and the run load on IOUT. The worst case is a loop fed -20 uA, where the feed device runs at 5.5 IB: 56.4, 52.1 and 52.9 deg at tt, ss_cold and ff_hot, with crossovers of 11.6, 13.5 and 9.6 MHz, and 49.8 deg at ff, 3.0 V, 105 C with low resistors and capacitors (the failure note Loop phase margin at -20 uA). At zero input it is 68.8 deg or more at the three corners. These figures come from `signoff sim signoff/zarwatt.toml stability --corner CORNER` on the present loop, not from the sign-off run above, which was made with the loop's earlier 1 um wide zero resistor. With the present 0.6 um resistor the bandwidth row reads 6.20, 6.41 and 6.12 MHz at tt, ss_cold and ff_hot, and the other rows, rerun at their worst corners, did not move.
 
 The offset before trim has a sigma of 240, 277 and 215 nA at tt, ss_cold and ff_hot by device sensitivities (the note Model of errors and noise), so the 1.26 uA trim range is 4.5 sigma at ss_cold. The 10,000-draw runs of the model find no part beyond the trim range and none over 150 nA after calibration (worst 75 nA, ff_hot).
 
