@@ -34,7 +34,7 @@ DECK = """* zarwatt stability: loop gain of each translinear loop, broken at its
 .include @root@/benches/fixture.sp
 .include @root@/benches/trim.sp
 
-* input pins' own capacitance
+* source capacitance on the input pins
 cixpin ix 0 0.5p
 ciypin iy 0 0.5p
 
@@ -62,7 +62,8 @@ let code_@point@ = 0
 
 CODE_BIT = "let code_@point@ = code_@point@ + @weight@*(v(trim@bit@) gt v(vddl)/2)\n"
 
-# Voltage injection, then current injection, at the same operating point
+# Voltage injection, then current injection, at the same operating point. vinj runs from yg to y,
+# so i(vinj) is the share of the injected current that goes into y, the driving side.
 LOOP = """alter @v.xdut.xcore.vinj_@loop@[acmag] = 1
 ac @sweep@
 let tv = -v(xdut.xcore.@loop@_y)/v(xdut.xcore.@loop@_yg)
