@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, increasing, load, load_values, report, time_mean
+from measure import MeasureError, increasing, load, load_values, loop_margin, report, time_mean
 
 FS = 10e-6
 IREF = 12.5e-6
@@ -14,7 +14,6 @@ SUPPLY_TOLERANCE = 1e-3
 INPUT_TOLERANCE = 0.01 * FS
 ZERO_CURRENT = 0.5e-6
 FULL_CURRENT_TOLERANCE = 0.1
-LOW_PHASE_RANGE = (-135.0, 45.0)
 BURST = 2 * FS
 BURST_TOLERANCE = 0.02
 CYCLE = 1e-6
@@ -30,36 +29,6 @@ def check_supply(values, name):
 
 
 # Loop gain
-
-def loop_margin(frequency, loop, name):
-    """Unity-gain frequency (Hz) and phase margin (deg) of a return ratio T(f).
-
-    T is positive at low frequency for negative feedback, but for the lag of a
-    dominant pole, so its phase at the lowest frequency must lie within -135 to
-    +45 deg, and |T| there above 1. The phase is unwrapped from there. The crossover is the first fall of |T| through 1,
-    interpolated in log f, and the margin 180 deg plus the phase there.
-    """
-    frequency = increasing(frequency, f"{name} frequency")
-    magnitude = np.abs(loop)
-    if np.any(magnitude == 0):
-        raise MeasureError(f"{name}: loop gain is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    if not LOW_PHASE_RANGE[0] < phase[0] < LOW_PHASE_RANGE[1]:
-        raise MeasureError(f"{name}: phase {phase[0]:.4g} deg at the lowest frequency, not negative feedback")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"{name}: |T| is {magnitude[0]:.3g} at the lowest frequency, no loop gain")
-
-    level = np.log10(magnitude)
-    below = np.flatnonzero(level <= 0)
-    if below.size == 0:
-        raise MeasureError(f"{name}: |T| never falls to 1")
-    k = below[0]
-    share = level[k - 1] / (level[k - 1] - level[k])
-    log_f = np.log10(frequency)
-    crossover = 10 ** (log_f[k - 1] + share * (log_f[k] - log_f[k - 1]))
-    phase_there = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return crossover, 180.0 + phase_there
-
 
 def stability(folder):
     """loop_0.txt, loop_1.txt, loop_2.txt: columns frequency (Hz), tre and tim, the
@@ -94,7 +63,7 @@ def stability(folder):
     for n in range(3):
         name = f"loop_{n}.txt"
         table = load(folder / name, ("frequency", "tre", "tim"))
-        crossover, margin = loop_margin(table["frequency"], table["tre"] + 1j * table["tim"], name)
+        crossover, margin, _ = loop_margin(table["frequency"], table["tre"] + 1j * table["tim"], name)
         records.append((margin, n, crossover))
     margin, worst, crossover = min(records)
     return {"phase_margin_deg": margin, "worst_record": worst, "unity_gain_mhz": crossover / 1e6,

@@ -1,7 +1,7 @@
 Plan review
 ===========
 
-The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, case 20 came from the headroom bench's own data, cases 21 and 22 from the cost of the whole-circuit benches, case 23 from mismatch samples of the whole circuit, and case 24 from a power-up of the whole circuit. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
+The plan was reviewed before design work by reading the specification and the plan against the kit's model files, with hand calculation and no simulation. A second reading, after the first transistor circuit, added cases 10 to 14 on the squarer output and the offset before trim, a third, of the averaging mode, cases 15 to 19, case 20 came from the headroom bench's own data, cases 21 and 22 from the cost of the whole-circuit benches, case 23 from mismatch samples of the whole circuit, case 24 from a power-up of the whole circuit, and case 25 from the loop gain in AC. The table keeps each failing case, how severe it was, what the design does about it and the run that covers it. Rows of the specification are named as in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ The plan was reviewed before design work by reading the specification and the pl
      - high
      - Start-up path in zw_bias, faster trim DAC sink line, 20 us wait before RST_N.
      - powerup rows, every corner
+   * - 25
+     - The step-overshoot stability bench hid loop peaking; in AC a loop fed -20 uA had 40 to 43 deg at fast and hot.
+     - medium
+     - Loop gain by double injection; zero resistor narrowed to about 7 kOhm.
+     - stability, every corner
 
 Results of the review bench
 ---------------------------

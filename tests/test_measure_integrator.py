@@ -76,7 +76,7 @@ def write_stability(folder, loops, currents=(0.0, 22.5 * UA, -22.5 * UA), vdda=V
 @pytest.mark.parametrize("pole2", [1e6, 3e6, 8e6])
 def test_loop_margin_two_pole(pole2):
     loop = two_pole(FREQUENCY, 1e4, 300.0, pole2)
-    crossover, margin = measure_integrator.loop_margin(FREQUENCY, loop, "t")
+    crossover, margin, _ = measure_integrator.loop_margin(FREQUENCY, loop, "t")
     expected_crossover, expected_margin = two_pole_answer(1e4, 300.0, pole2)
     assert crossover == pytest.approx(expected_crossover, rel=0.01)
     assert margin == pytest.approx(expected_margin, abs=0.3)
@@ -93,7 +93,7 @@ def test_loop_margin_catches_factor_two():
 def test_loop_margin_dominant_pole_below_sweep():
     """A pole far below the sweep leaves -90 deg at its start, which is still negative feedback."""
     loop = two_pole(FREQUENCY, 1e7, 0.1, 3e6)
-    crossover, margin = measure_integrator.loop_margin(FREQUENCY, loop, "t")
+    crossover, margin, _ = measure_integrator.loop_margin(FREQUENCY, loop, "t")
     expected_crossover, expected_margin = two_pole_answer(1e7, 0.1, 3e6)
     assert crossover == pytest.approx(expected_crossover, rel=0.01)
     assert margin == pytest.approx(expected_margin, abs=0.3)

@@ -169,7 +169,7 @@ The project needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Veril
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | the logic in SystemVerilog: zw_sar, zw_avg and zw_logic |
 | layout/ | the Magic script that draws zw_core from the kit's device generators |
-| benches/ | the plain ngspice decks that signoff runs, their shared sources and fixture, the d_cosim wrapper and lock-step bench of zw_logic, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
+| benches/ | the plain ngspice decks that signoff runs, the stability and power-up benches (Python around ngspice decks, since each needs a copy of the extracted core or a fresh ngspice a run), their shared sources and fixture, the d_cosim wrapper and lock-step bench of zw_logic, the measurement module and the offset budget script; benches/blocks/ holds the block benches used while designing, with their own configuration (`signoff sim benches/blocks/blocks.toml BENCH --corner CORNER`) |
 | benches/logic/ | the self-checking bench and the reset test of the start-up logic, run by benches/run_logic.py |
 | model/ | the Python model of errors and noise, its bench (model/bench.py) and the long records (model/records.py) |
 | signoff/ | the configurations (the whole circuit, and the drawn core on its own), the locked limits and the pending list |
