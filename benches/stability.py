@@ -18,13 +18,6 @@ FOLLOWER_LENGTH = 1.0
 
 SWEEP = "dec 40 1k 1g"
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=12
-"""
-
 # Log lines that void a run
 FAILURE = re.compile(r"(?i)(\berror\b|transient op|timestep too small|aborted|singular matrix|no such file|cannot open)")
 
@@ -186,7 +179,6 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         opened = folder / "stability_cells.spice"
         opened.write_text(open_loops(netlist.read_text()))
-        (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "stability.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], opened.name))
         result = subprocess.run(["ngspice", "-b", "stability.sp"], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
