@@ -26,17 +26,19 @@ The limits are those of the specification's rows: function error at most 10 %, o
 
 | Crossing | Function error (%) | Offset before trim (nA) | Offset after trim (nA) | Trim code | 1.8 V stress, start-up (V) | Phase margin (deg) | Bandwidth (MHz) |
 |---|---|---|---|---|---|---|---|
-| ss_hot_3v0 | 0.84 pass | 23 | 17 pass | 31 | 1.640 pass | 61.4 pass | 6.17 pass |
-| ff_cold_3v6 | 1.86 pass | 36 | 4 pass | 31 | 2.041 **miss** | 65.2 pass | 7.23 pass |
-| ff_hot_3v0 | 1.07 pass | 26 | 14 pass | 31 | 1.642 pass | 61.5 pass | 6.27 pass |
-| sf_cold | 3.31 pass | 22 | 18 pass | 31 | 1.820 pass | 64.9 pass | 7.02 pass |
-| sf_hot | 1.23 pass | 25 | 16 pass | 31 | 1.823 pass | 61.4 pass | 6.15 pass |
-| fs_cold | 2.45 pass | 25 | 14 pass | 31 | 1.825 pass | 65.4 pass | 7.28 pass |
-| fs_hot | 0.33 pass | 28 | 12 pass | 31 | 1.823 pass | 61.4 pass | 6.37 pass |
-| ff_hot_res_high | 1.91 pass | 30 | 10 pass | 31 | 2.004 **miss** | 65.1 pass | 6.01 pass |
-| ss_cold_res_low | 4.15 pass | 20 | 20 pass | 32 | 1.671 pass | 59.1 pass | 7.36 pass |
-| rails_hi_lo | 0.57 pass | 27 | 13 pass | 31 | 1.648 pass | 63.1 pass | 6.68 pass |
-| rails_lo_hi | 1.58 pass | 22 | 18 pass | 31 | 2.006 **miss** | 63.2 pass | 6.59 pass |
+| ss_hot_3v0 | 0.84 pass | 23 | 17 pass | 31 | 1.640 pass | 53.8 pass | 5.81 pass |
+| ff_cold_3v6 | 1.86 pass | 36 | 4 pass | 31 | 2.041 **miss** | 56.7 pass | 6.69 pass |
+| ff_hot_3v0 | 1.07 pass | 26 | 14 pass | 31 | 1.642 pass | 55.4 pass | 5.89 pass |
+| sf_cold | 3.31 pass | 22 | 18 pass | 31 | 1.820 pass | 54.5 pass | 6.54 pass |
+| sf_hot | 1.23 pass | 25 | 16 pass | 31 | 1.823 pass | 55.8 pass | 5.74 pass |
+| fs_cold | 2.45 pass | 25 | 14 pass | 31 | 1.825 pass | 55.0 pass | 6.79 pass |
+| fs_hot | 0.33 pass | 28 | 12 pass | 31 | 1.823 pass | 56.3 pass | 5.95 pass |
+| ff_hot_res_high | 1.91 pass | 30 | 10 pass | 31 | 2.004 **miss** | 61.3 pass | 5.69 pass |
+| ss_cold_res_low | 4.15 pass | 20 | 20 pass | 32 | 1.671 pass | 48.7 pass | 6.84 pass |
+| rails_hi_lo | 0.57 pass | 27 | 13 pass | 31 | 1.648 pass | 58.0 pass | 6.17 pass |
+| rails_lo_hi | 1.58 pass | 22 | 18 pass | 31 | 2.006 **miss** | 54.9 pass | 6.20 pass |
+
+The phase margin and bandwidth columns come from a later run on the present circuit, with the loop gain read in AC by double injection (the failure note Loop phase margin at -20 uA), by `signoff sim benches/crossings.toml stability --corner CROSSINGS -j 4` and the same for ac. The worst record is a loop fed -20 uA at every crossing: xs1_xa at Ix = Iy = -10 uA, or xs2_xa at Ix = -10 uA and Iy = +10 uA at ff_cold_3v6 and fs_cold. The other columns are from the earlier run that the paragraph above names.
 
 At ss_cold_res_low the search ends at code 32 with +20 nA, where the other crossings end at 31. Code 31 would leave about -20 nA, so the two codes are half an LSB either side and the choice is a tie.
 
