@@ -22,13 +22,15 @@ set ngbehavior=hsa
 remcirc
 option reltol=1e-5
 
-* DC values: the pulse of iiy plays no part in a .dc
 * Ix as the outer sweep: each dc command starts cold, so two commands cover the four points.
 * Each sweep is cut into its two Ix halves in a plot of its own, VDDA as the scale.
 set ys = ( -10u 10u )
 set bases = ( 0 2 )
 foreach k 1 2
+  * the pulse too: a point that falls back to a transient operating point takes iiy from
+  * its pulse, which alter of the dc value alone left at zero
   alter iiy dc = $ys[$k]
+  alter @iiy[pulse] = [ $ys[$k] $ys[$k] 1u 20n 20n 1 2 ]
   dc vdda $top $bottom -5m iix -10u 10u 20u
   set sweep = $curplot
   let half = length(v(vdda)) / 2
