@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure_integrator  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_measure import two_pole, two_pole_answer, write_table, write_values  # noqa: E402
 
 UA = 1e-6
 VDD = 3.3
@@ -24,19 +25,6 @@ def corner_supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
 
 
-def write_table(path, **columns):
-    """Table in the layout that wrdata gives with wr_singlescale and wr_vecnames."""
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) + " " for row in data]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def write_values(path, **values):
-    Path(path).write_text("".join(f"{name} = {value!r}\n" for name, value in values.items()))
-
-
 def run_cli(bench, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(ROOT / "benches" / "measure_integrator.py"), bench],
@@ -44,20 +32,6 @@ def run_cli(bench, folder):
 
 
 # Loop gain: A0 / ((1 + s/p1)(1 + s/p2)), whose crossover and margin are known in closed form
-
-def two_pole(frequency, gain, pole1, pole2):
-    s = 2j * math.pi * frequency
-    return gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
-
-
-def two_pole_answer(gain, pole1, pole2):
-    """|T| = 1 as a quadratic in f^2, and 180 deg less both poles' phase there."""
-    a = 1 / (pole1**2 * pole2**2)
-    b = 1 / pole1**2 + 1 / pole2**2
-    c = 1 - gain**2
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
-    return crossover, margin
 
 
 FREQUENCY = np.logspace(2, 9, 281)
